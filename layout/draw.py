@@ -1,0 +1,326 @@
+# =============================================================================
+# draw.py    Shared drawing helpers for the pad-ring cells
+# =============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+try:
+    import pya as db
+except ImportError:
+    import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import template as tpl  # noqa: E402
+
+DBU = 0.001
+GRID = 0.005
+
+# -----------------------------------------------------------------------------
+# Via and contact rules of the kit (um)
+# -----------------------------------------------------------------------------
+
+CUTS = {
+    # cut: (size, space, lower metal, upper metal, lower enclosure, upper enclosure)
+    "Via1":    (0.19, 0.29, "Metal1", "Metal2", 0.05, 0.05),
+    "Via2":    (0.19, 0.29, "Metal2", "Metal3", 0.05, 0.05),
+    "Via3":    (0.19, 0.29, "Metal3", "Metal4", 0.05, 0.05),
+    "Via4":    (0.19, 0.29, "Metal4", "Metal5", 0.05, 0.05),
+    "TopVia1": (0.42, 0.42, "Metal5", "TopMetal1", 0.10, 0.42),
+    "TopVia2": (0.90, 1.06, "TopMetal1", "TopMetal2", 0.50, 0.50),
+}
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUT_BETWEEN = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
+               ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4",
+               ("Metal5", "TopMetal1"): "TopVia1", ("TopMetal1", "TopMetal2"): "TopVia2"}
+
+CONT_SIZE    = 0.16
+CONT_PITCH   = 0.36
+CONT_ACTIV   = 0.07
+PAD          = 0.39      # square Metal1/Metal2 landing pad of a single via
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Canvas:
+    """One cell being drawn, with coordinates in um."""
+
+    def __init__(self, name, template):
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.layout.technology_name = "sg13g2"
+        self.cell = self.layout.create_cell(name)
+        self.template = template
+        self.layers = {}
+
+    def layer(self, name):
+        if name not in self.layers:
+            self.layers[name] = self.layout.layer(*tpl.LAYERS[name])
+        return self.layers[name]
+
+    def box(self, layer, x0, y0, x1, y1):
+        left, right = sorted((x0, x1))
+        bottom, top = sorted((y0, y1))
+        self.cell.shapes(self.layer(layer)).insert(
+            db.Box(int(round(snap(left) / DBU)), int(round(snap(bottom) / DBU)),
+                   int(round(snap(right) / DBU)), int(round(snap(top) / DBU))))
+
+    def text(self, layer, string, x, y):
+        self.cell.shapes(self.layer(layer)).insert(
+            db.Text(string, db.Trans(int(round(snap(x) / DBU)), int(round(snap(y) / DBU)))))
+
+    def pin(self, layer, net, x0, y0, x1, y1):
+        self.box(layer, x0, y0, x1, y1)
+        self.box(layer + ".pin", x0, y0, x1, y1)
+        self.text(layer + ".text", net, (x0 + x1) / 2, (y0 + y1) / 2)
+
+    # -------------------------------------------------------------------------
+    # Devices
+    # -------------------------------------------------------------------------
+
+    def pcell(self, name, params, x, y):
+        """Place a SG13_dev PCell with its Activ origin at (x, y); return its terminals."""
+        variant = self.layout.create_cell(name, "SG13_dev", params)
+        if variant is None:
+            raise RuntimeError(f"PCell {name} is not available (is KLAYOUT_PATH set?)")
+        trans = db.Trans(int(round(snap(x) / DBU)), int(round(snap(y) / DBU)))
+        self.cell.insert(db.CellInstArray(variant.cell_index(), trans))
+
+        def boxes(layer):
+            index = self.layout.find_layer(*tpl.LAYERS[layer])
+            if index is None:
+                return []
+            region = db.Region(variant.begin_shapes_rec(index)).merged()
+            return sorted((b.bbox().transformed(trans) for b in region.each()), key=lambda b: b.left)
+
+        um = lambda b: (b.left * DBU, b.bottom * DBU, b.right * DBU, b.top * DBU)
+        return {
+            "metal1": [um(b) for b in boxes("Metal1")],
+            "poly": [um(b) for b in boxes("GatPoly")],
+            "activ": [um(b) for b in boxes("Activ")],
+        }
+
+    # -------------------------------------------------------------------------
+    # Contacts and vias
+    # -------------------------------------------------------------------------
+
+    def contacts(self, x0, y0, x1, y1, margin=CONT_ACTIV):
+        """Fill a box with a contact array, keeping margin to its edges."""
+        cols = max(1, int((x1 - x0 - 2 * margin - CONT_SIZE) / CONT_PITCH + 1e-6) + 1)
+        rows = max(1, int((y1 - y0 - 2 * margin - CONT_SIZE) / CONT_PITCH + 1e-6) + 1)
+        span_x = (cols - 1) * CONT_PITCH + CONT_SIZE
+        span_y = (rows - 1) * CONT_PITCH + CONT_SIZE
+        left = snap((x0 + x1 - span_x) / 2)
+        bottom = snap((y0 + y1 - span_y) / 2)
+        for i in range(cols):
+            for j in range(rows):
+                cx = left + i * CONT_PITCH
+                cy = bottom + j * CONT_PITCH
+                self.box("Cont", cx, cy, cx + CONT_SIZE, cy + CONT_SIZE)
+
+    def cut_array(self, cut, x0, y0, x1, y1):
+        """Fill a box (the cut area) with one cut layer."""
+        size, space, *_ = CUTS[cut]
+        pitch = size + space
+        cols = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        rows = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        left = snap((x0 + x1 - (cols - 1) * pitch - size) / 2)
+        bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
+        for i in range(cols):
+            for j in range(rows):
+                cx = left + i * pitch
+                cy = bottom + j * pitch
+                self.box(cut, cx, cy, cx + size, cy + size)
+
+    def via(self, x, y, lower="Metal1", upper="Metal3"):
+        """A single-cut stack centred on (x, y) with square pads on each inner metal."""
+        first, last = STACK.index(lower), STACK.index(upper)
+        for k in range(first, last):
+            below, above = STACK[k], STACK[k + 1]
+            cut = CUT_BETWEEN[(below, above)]
+            size, _, _, _, enc_low, enc_up = CUTS[cut]
+            half = size / 2
+            self.box(cut, x - half, y - half, x + half, y + half)
+            for metal, enc in ((below, enc_low), (above, enc_up)):
+                pad = max(PAD, size + 2 * enc)
+                self.box(metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+    def stitch(self, lower, upper, x0, y0, x1, y1):
+        """Cut arrays joining every metal from lower to upper over one box."""
+        first, last = STACK.index(lower), STACK.index(upper)
+        for k in range(first, last):
+            below, above = STACK[k], STACK[k + 1]
+            cut = CUT_BETWEEN[(below, above)]
+            _, _, _, _, enc_low, enc_up = CUTS[cut]
+            enc = max(enc_low, enc_up)
+            self.cut_array(cut, x0 + enc, y0 + enc, x1 - enc, y1 - enc)
+
+    # -------------------------------------------------------------------------
+    # Template: boundary, rails, bands, pins
+    # -------------------------------------------------------------------------
+
+    def boundary(self):
+        self.box("prBoundary", 0, 0, self.template.width, self.template.height)
+
+    def rails(self):
+        t = self.template
+        for rail in t.rails:
+            self.pin(rail.layer, rail.net, 0, rail.y0, t.width, rail.y1)
+
+        # join each net's rails on every layer where they overlap
+        for net in tpl.RAIL_NETS:
+            rails = t.rails_of(net)
+            for k in range(len(STACK) - 1):
+                below = [r for r in rails if r.layer == STACK[k]]
+                above = [r for r in rails if r.layer == STACK[k + 1]]
+                for low in below:
+                    for high in above:
+                        y0, y1 = max(low.y0, high.y0), min(low.y1, high.y1)
+                        if y1 - y0 < 2.0:
+                            continue
+                        for x0 in (t.stub + 0.5, t.width - t.stub - 4.5):
+                            self.stitch(STACK[k], STACK[k + 1], x0, y0 + 0.5, x0 + 4.0, y1 - 0.5)
+
+        # vdd and vss change places between Metal3 and Metal4, so jumpers carry Metal3 up
+        self.jumpers()
+
+    def jumpers(self):
+        t = self.template
+        m3 = {r.net: r for r in t.rails_of("vss", "Metal3") + t.rails_of("vdd", "Metal3")}
+        m4 = {r.net: r for r in t.rails_of("vss", "Metal4") + t.rails_of("vdd", "Metal4")}
+        if set(m3) != {"vdd", "vss"} or set(m4) != {"vdd", "vss"}:
+            raise tpl.TemplateError("expected vdd and vss rails on Metal3 and Metal4")
+        gap0, gap1 = m4["vdd"].y1, m4["vss"].y0
+        x_vss = t.stub + 0.5
+        x_vdd = t.width - t.stub - 2.5
+        # vss on Metal3 runs under the gap; reach up into the Metal4 vss rail
+        self.box("Metal4", x_vss, gap0 + 0.5, x_vss + 2.0, gap1)
+        self.cut_array("Via3", x_vss + 0.05, gap0 + 0.55, x_vss + 1.95, m3["vss"].y1 - 0.05)
+        # vdd on Metal3 starts above the gap; reach down to the Metal4 vdd rail
+        self.box("Metal4", x_vdd, gap0, x_vdd + 2.0, gap1 - 0.5)
+        self.cut_array("Via3", x_vdd + 0.05, m3["vdd"].y0 + 0.05, x_vdd + 1.95, gap1 - 0.55)
+
+    def bands(self, taps):
+        """Continue the kit's edge bands at both sides and tie each to its rail.
+
+        taps maps a ptap band's net to the CDL device (w, l) of its stub, so the
+        drawn tie follows the schematic.
+        """
+        t = self.template
+        for side in ("left", "right"):
+            for band in t.bands:
+                self.band(band, side, taps)
+
+    def band(self, band, side, taps):
+        t = self.template
+        stub = t.stub
+        width = t.width
+
+        def span(x0, x1):
+            # mirror a stub-local span to the right side of the cell
+            if side == "left":
+                return x0, x1
+            return width - x1, width - x0
+
+        activ = band.span("Activ")
+        metal = band.span("Metal1")
+        y0, y1 = activ[0], activ[1]
+
+        if band.kind == "ntap":
+            well = band.span("NWell")
+            wx0, wx1 = span(well[2], stub - well[2])
+            self.box("NWell", wx0, well[0], wx1, well[1])
+            for piece in band.pieces["Activ"]:
+                ax0, ax1 = span(0, stub)
+                self.box("Activ", ax0, piece[0], ax1, piece[1])
+            for piece in band.pieces["Metal1"]:
+                mx0, mx1 = span(0, stub)
+                self.box("Metal1", mx0, piece[0], mx1, piece[1])
+                cx0, cx1 = span(0.1, stub - 0.1)
+                bottom = max(piece[0], y0)
+                top = min(piece[1], y1)
+                self.contacts(cx0, bottom, cx1, top, margin=0.0 if top - bottom < 0.4 else CONT_ACTIV)
+        else:
+            w, l = taps[band.net]
+            inset = activ[2]
+            need = sorted((stub - 2 * inset, y1 - y0))
+            if abs(sorted((w, l))[0] - need[0]) > 0.002 or abs(sorted((w, l))[1] - need[1]) > 0.002:
+                raise tpl.TemplateError(
+                    f"{band.net} band tap in the CDL is {w} x {l} um, the template needs "
+                    f"{stub - 2 * inset:.3f} x {y1 - y0:.3f} um")
+            implant = band.span("pSD")
+            ax0, ax1 = span(inset, stub - inset)
+            px0, px1 = span(implant[2], stub - implant[2])
+            mx0, mx1 = span(0, stub)
+            self.box("Activ", ax0, y0, ax1, y1)
+            self.box("Substrate", ax0, y0, ax1, y1)
+            self.box("pSD", px0, implant[0], px1, implant[1])
+            self.box("Metal1", mx0, metal[0], mx1, metal[1])
+            self.text("TEXT", "sub!", (ax0 + ax1) / 2, (y0 + y1) / 2)
+            cx0, cx1 = span(inset + 0.03, stub - inset - 0.03)
+            m0, m1 = max(metal[0], y0), min(metal[1], y1)
+            self.contacts(cx0, m0, cx1, m1, margin=0.0 if m1 - m0 < 0.4 else CONT_ACTIV)
+
+        self.tie(band, side)
+
+    def tie(self, band, side):
+        """Join a band's Metal1 to the Metal3 rail of its net."""
+        t = self.template
+        stub, width = t.stub, t.width
+        metal = band.span("Metal1")
+        mid = (metal[0] + metal[1]) / 2
+        rails = t.rails_of(band.net, "Metal3")
+
+        def x_at(local):
+            return local if side == "left" else width - local
+
+        for rail in rails:
+            low, high = max(rail.y0, metal[0]), min(rail.y1, metal[1])
+            if high - low >= 2 * PAD:
+                y = (low + high) / 2
+            elif rail.y0 + 0.3 <= mid <= rail.y1 - 0.3:
+                y = mid
+            else:
+                continue
+            x = x_at(0.6)
+            self.box("Metal1", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+            self.via(x, y, "Metal1", "Metal3")
+            return
+
+        # no rail of the net above the band: run a Metal2 strap to the nearest one
+        rail = min(rails, key=lambda r: min(abs(r.y0 - mid), abs(r.y1 - mid)))
+        below = rail.y1 < mid
+        if metal[1] - metal[0] < 1.0:
+            start = mid
+        else:
+            start = metal[0] + 0.3 if below else metal[1] - 0.3
+        end = rail.y1 - 0.5 if below else rail.y0 + 0.5
+        local = 2.1 if metal[1] - metal[0] < 1.0 else 1.15
+        x = x_at(local)
+        self.box("Metal1", x - PAD / 2, start - PAD / 2, x + PAD / 2, start + PAD / 2)
+        self.via(x, start, "Metal1", "Metal2")
+        self.box("Metal2", x - 0.25, min(start, end), x + 0.25, max(start, end))
+        self.via(x, end, "Metal2", "Metal3")
+
+    def signal_pin(self, net, x, y_from):
+        """Metal2 pin wire from y_from to the top edge, with a Metal3 stub there."""
+        top = self.template.height
+        self.pin("Metal2", net, x - 0.145, y_from, x + 0.145, top)
+        self.box("Via2", x - 0.095, top - 0.24, x + 0.095, top - 0.05)
+        self.pin("Metal3", net, x - 0.25, top - 0.29, x + 0.25, top)
+
+    def write(self, path):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+
+def entry(names, main):
+    """Run a generator from klayout -rd variables or from the command line."""
+    if "cdl_file" in names and "out" in names:
+        main(names["cdl_file"], names["out"])
+    elif names.get("__name__") == "__main__" and len(sys.argv) == 3:
+        main(sys.argv[1], sys.argv[2])

@@ -1,0 +1,8 @@
+# =============================================================================
+# __init__.py    lumen-hyst package
+# =============================================================================
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
