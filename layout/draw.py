@@ -41,6 +41,9 @@ CONT_PITCH   = 0.36
 CONT_ACTIV   = 0.07
 PAD          = 0.39      # square Metal1/Metal2 landing pad of a single via
 
+# Stub-local x of the Metal2 straps that join a net's separate rails
+JOIN_X = {"iovss": 0.5, "iovdd": 1.25}
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -187,6 +190,20 @@ class Canvas:
 
         # vdd and vss change places between Metal3 and Metal4, so jumpers carry Metal3 up
         self.jumpers()
+        self.join_rails()
+
+    def join_rails(self):
+        """Join the separate Metal3 rails of one net with Metal2 straps in both stubs."""
+        t = self.template
+        for net, local in JOIN_X.items():
+            rails = sorted(t.rails_of(net, "Metal3"), key=lambda r: r.y0)
+            if len(rails) < 2:
+                continue
+            centres = [(r.y0 + r.y1) / 2 for r in rails]
+            for x in (local, t.width - local):
+                self.box("Metal2", x - 0.2, centres[0], x + 0.2, centres[-1])
+                for y in centres:
+                    self.via(x, y, "Metal2", "Metal3")
 
     def jumpers(self):
         t = self.template
@@ -299,7 +316,7 @@ class Canvas:
         else:
             start = metal[0] + 0.3 if below else metal[1] - 0.3
         end = rail.y1 - 0.5 if below else rail.y0 + 0.5
-        local = 2.1 if metal[1] - metal[0] < 1.0 else 1.15
+        local = 2.1 if metal[1] - metal[0] < 1.0 else JOIN_X.get(band.net, 1.25)
         x = x_at(local)
         self.box("Metal1", x - PAD / 2, start - PAD / 2, x + PAD / 2, start + PAD / 2)
         self.via(x, start, "Metal1", "Metal2")

@@ -1,0 +1,210 @@
+# =============================================================================
+# netlist.py    Schematic to CDL with xschem in batch
+# =============================================================================
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from . import BUILD, ROOT
+from .kit import KIT, KitError, tech_dir
+
+SCHEM_DIR = ROOT / "schem"
+CDL_DIR = BUILD / "cdl"
+
+PIN_SYMBOLS = ("ipin.sym", "opin.sym", "iopin.sym")
+INFO_PREFIXES = ("Using run time directory", "Sourcing ", "MODELS_", "Created ")
+ERROR_PATTERN = re.compile(
+    r"error|not found|is missing|malformed|skip record|failed", re.IGNORECASE
+)
+
+
+class NetlistError(Exception):
+    pass
+
+
+# Schematic pins
+
+def schematic_ports(sch_text):
+    pins = []
+    for match in re.finditer(r"^C \{([^}]*)\} [^{]*\{([^}]*)\}", sch_text, re.MULTILINE):
+        if Path(match.group(1)).name not in PIN_SYMBOLS:
+            continue
+        label = re.search(r"\blab=(\S+)", match.group(2))
+        number = re.search(r"\bsim_pinnumber=(\d+)", match.group(2))
+        if label:
+            pins.append((int(number.group(1)) if number else None, label.group(1)))
+
+    numbered = all(number is not None for number, _ in pins)
+    if numbered:
+        pins.sort(key=lambda pin: pin[0])
+    ports = [port for _, label in pins for port in expand_bus(label)]
+    return ports, numbered
+
+
+def expand_bus(label):
+    bus = re.fullmatch(r"(.+)\[(\d+):(\d+)\]", label)
+    if not bus:
+        return [label]
+    name, first, last = bus.group(1), int(bus.group(2)), int(bus.group(3))
+    step = 1 if last >= first else -1
+    return [f"{name}[{i}]" for i in range(first, last + step, step)]
+
+
+# Netlist checks
+
+def error_lines(stderr):
+    lines = []
+    for line in stderr.splitlines():
+        line = line.strip()
+        if line.startswith(INFO_PREFIXES) or not ERROR_PATTERN.search(line):
+            continue
+        if line not in lines:
+            lines.append(line)
+    return lines
+
+
+def check_cdl(cell, cdl_text, sch_text):
+    subckt = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*)$", cdl_text,
+                       re.IGNORECASE | re.MULTILINE)
+    if not subckt:
+        raise NetlistError(f"{cell}: netlist holds no .subckt {cell}")
+
+    missing = [line for line in cdl_text.splitlines() if "IS MISSING" in line]
+    if missing:
+        raise NetlistError(f"{cell}: netlist lacks devices\n  " + "\n  ".join(missing))
+
+    ports = subckt.group(1).split()
+    expected, ordered = schematic_ports(sch_text)
+    if not ordered:
+        ports, expected = sorted(ports), sorted(expected)
+    if ports != expected:
+        raise NetlistError(
+            f"{cell}: .subckt ports {' '.join(ports)} differ from schematic pins "
+            f"{' '.join(expected)}"
+        )
+
+
+# One cell
+
+def xschem_env():
+    env = dict(os.environ)
+    env["PDK"] = KIT
+
+    # Made here so that concurrent first runs under an empty HOME do not race for it
+    home = Path(env.get("HOME") or Path.home())
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    return env
+
+
+def rcfile_for(sch_path):
+    local = sch_path.parent / "xschemrc"
+    return local if local.is_file() else SCHEM_DIR / "xschemrc"
+
+
+def netlist_cell(sch_path, out_dir):
+    sch_path = Path(sch_path).resolve()
+    out_dir = Path(out_dir)
+    cell = sch_path.stem
+    try:
+        tech_dir("xschem")
+    except KitError as error:
+        raise NetlistError(f"{cell}: {error}") from None
+
+    out_dir.mkdir(parents=True, exist_ok=True)
+    cdl_path = out_dir / f"{cell}.cdl"
+    cdl_path.unlink(missing_ok=True)
+
+    BUILD.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=BUILD, prefix=f"netlist-{cell}-") as run_dir:
+        settings = f"set lvs_netlist 1; set undo_type memory; set netlist_dir {{{run_dir}}}"
+
+        # Netlist through --command, not -n, which runs before tcl_files and so
+        # before the rc's ten-digit ev. -r keeps stderr open when it is a pipe.
+        command = [
+            "xschem", "-r", "-q", "-x", "-s",
+            "--rcfile", str(rcfile_for(sch_path)),
+            "--tcl", settings,
+            "--command", "xschem netlist",
+            str(sch_path),
+        ]
+        try:
+            result = subprocess.run(command, cwd=run_dir, env=xschem_env(),
+                                    stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        except FileNotFoundError:
+            raise NetlistError(f"{cell}: xschem not found on PATH") from None
+
+        errors = error_lines(result.stderr)
+        if result.returncode != 0:
+            raise NetlistError(f"{cell}: xschem exited with {result.returncode}"
+                               + "".join(f"\n  {line}" for line in errors))
+        if errors:
+            raise NetlistError(f"{cell}: xschem reported errors"
+                               + "".join(f"\n  {line}" for line in errors))
+
+        spice_path = Path(run_dir) / f"{cell}.spice"
+        if not spice_path.is_file() or not spice_path.read_text().strip():
+            raise NetlistError(f"{cell}: xschem wrote no netlist")
+
+        check_cdl(cell, spice_path.read_text(), sch_path.read_text(errors="replace"))
+        shutil.move(spice_path, cdl_path)
+
+    return cdl_path
+
+
+# Every cell
+
+def netlist_cells(sch_paths, out_dir=None):
+    out_dir = Path(out_dir) if out_dir else CDL_DIR
+
+    written = []
+    failures = []
+    for sch_path in sch_paths:
+        try:
+            written.append(netlist_cell(sch_path, out_dir))
+        except NetlistError as error:
+            failures.append(str(error))
+
+    if failures:
+        raise NetlistError("\n".join(failures))
+    return written
+
+
+def netlist_all(schem_dir=None, out_dir=None):
+    schem_dir = Path(schem_dir) if schem_dir else SCHEM_DIR
+    sch_paths = sorted(schem_dir.glob("*.sch"))
+    if not sch_paths:
+        raise NetlistError(f"no schematics in {schem_dir}")
+    return netlist_cells(sch_paths, out_dir)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lumen-hyst netlist",
+                                     description="Netlist schematics to CDL with xschem")
+    parser.add_argument("schematics", nargs="*", type=Path,
+                        help="schematics to netlist (default: every schem/*.sch)")
+    parser.add_argument("--schem-dir", type=Path, default=None)
+    parser.add_argument("--out-dir", type=Path, default=None)
+    args = parser.parse_args(argv)
+
+    try:
+        if args.schematics:
+            written = netlist_cells(args.schematics, args.out_dir)
+        else:
+            written = netlist_all(args.schem_dir, args.out_dir)
+    except (NetlistError, KitError) as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+
+    for cdl_path in written:
+        print(cdl_path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

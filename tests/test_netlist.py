@@ -1,0 +1,131 @@
+# =============================================================================
+# test_netlist.py    Schematic to CDL netlisting with xschem
+# =============================================================================
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from lumen_hyst import ROOT
+from lumen_hyst.netlist import NetlistError, error_lines, netlist_all, netlist_cell
+
+SCHEM = ROOT / "schem"
+CASES = Path(__file__).parent / "cases"
+
+MOS = {
+    "MM1": ("xn iovss", "A", "sub!", "sg13_hv_nmos", "4u"),
+    "MM2": ("Y xn", "A", "sub!", "sg13_hv_nmos", "4u"),
+    "MM3": ("iovdd xn", "Y", "sub!", "sg13_hv_nmos", "1.2u"),
+    "MM4": ("xp iovdd", "A", "well", "sg13_hv_pmos", "8u"),
+    "MM5": ("Y xp", "A", "well", "sg13_hv_pmos", "8u"),
+    "MM6": ("iovss xp", "Y", "well", "sg13_hv_pmos", "8u"),
+}
+
+TAPS = {
+    "RR1": ("iovdd", "well", "ntap1", 1e-6, 1e-6),
+    "RR2": ("iovss", "sub!", "ptap1", 1e-6, 1e-6),
+    "RR3": ("iovss", "sub!", "ptap1", 2e-6, 75.17e-6),
+    "RR4": ("iovss", "sub!", "ptap1", 2e-6, 75.17e-6),
+    "RR5": ("vss", "sub!", "ptap1", 2e-6, 0.3e-6),
+    "RR6": ("vss", "sub!", "ptap1", 2e-6, 0.3e-6),
+}
+
+
+def device_lines(cdl_text, prefix):
+    return {line.split()[0]: line.split() for line in cdl_text.splitlines()
+            if line.startswith(prefix)}
+
+
+@pytest.fixture(scope="module")
+def conventional_cdl(tmp_path_factory):
+    out_dir = tmp_path_factory.mktemp("cdl")
+    return netlist_cell(SCHEM / "st_conventional.sch", out_dir).read_text()
+
+
+# st_conventional
+
+def test_ports_in_order(conventional_cdl):
+    assert ".subckt st_conventional A Y iovdd iovss vdd vss" in conventional_cdl.splitlines()
+
+
+def test_mos_devices_and_sizes(conventional_cdl):
+    devices = device_lines(conventional_cdl, "M")
+    assert sorted(devices) == sorted(MOS)
+
+    for name, (channel, gate, body, model, width) in MOS.items():
+        drain, gate_net, source, body_net, model_name, *sizes = devices[name][1:]
+        assert {drain, source} == set(channel.split())
+        assert (gate_net, body_net, model_name) == (gate, body, model)
+        assert sizes == [f"w={width}", "l=0.45u", "ng=1", "m=1"]
+
+
+def test_taps_with_exact_area_and_perimeter(conventional_cdl):
+    taps = device_lines(conventional_cdl, "R")
+    assert sorted(taps) == sorted(TAPS)
+
+    for name, (tie, well, model, width, length) in TAPS.items():
+        tie_net, well_net, model_name, area, perimeter = taps[name][1:]
+        assert (tie_net, well_net, model_name) == (tie, well, model)
+        assert float(area.removeprefix("A=")) == pytest.approx(width * length, rel=1e-9)
+        assert float(perimeter.removeprefix("P=")) == pytest.approx(2 * (width + length), rel=1e-9)
+
+
+# Failures
+
+def test_missing_symbol_names_cell(tmp_path):
+    schem_dir = tmp_path / "schem"
+    schem_dir.mkdir()
+    shutil.copy(SCHEM / "st_conventional.sch", schem_dir)
+    shutil.copy(CASES / "st_missing_symbol.sch", schem_dir)
+
+    with pytest.raises(NetlistError, match="st_missing_symbol") as failure:
+        netlist_all(schem_dir, tmp_path / "cdl")
+
+    assert "st_conventional" not in str(failure.value)
+    assert (tmp_path / "cdl" / "st_conventional.cdl").is_file()
+    assert not (tmp_path / "cdl" / "st_missing_symbol.cdl").exists()
+
+
+@pytest.mark.parametrize("text", ["", "not a schematic\n{{{ garbage\n"], ids=["empty", "garbled"])
+def test_unreadable_schematic_names_cell(tmp_path, text):
+    sch_path = tmp_path / "st_broken.sch"
+    sch_path.write_text(text)
+
+    with pytest.raises(NetlistError, match="st_broken"):
+        netlist_cell(sch_path, tmp_path / "cdl")
+
+
+def test_empty_schem_dir_fails(tmp_path):
+    with pytest.raises(NetlistError, match="no schematics"):
+        netlist_all(tmp_path, tmp_path / "cdl")
+
+
+def test_informational_lines_are_not_errors():
+    stderr = (
+        "Sourcing /tmp/test_missing_error/xschemrc init file\n"
+        "MODELS_NGSPICE: /opt/error/models\n"
+        "l_s_d(): Symbol not found: sg13g2_pr/absent.sym\n"
+    )
+    assert error_lines(stderr) == ["l_s_d(): Symbol not found: sg13g2_pr/absent.sym"]
+
+
+# Environment
+
+def test_empty_home(tmp_path, monkeypatch):
+    home = tmp_path / "home"
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
+
+    cdl_path = netlist_cell(SCHEM / "st_conventional.sch", tmp_path / "cdl")
+
+    assert ".subckt st_conventional" in cdl_path.read_text()
+    assert (home / ".xschem").is_dir()
+
+
+def test_other_kit_in_environment_is_ignored(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+
+    cdl_path = netlist_cell(SCHEM / "st_conventional.sch", tmp_path / "cdl")
+
+    assert "sg13_hv_nmos" in cdl_path.read_text()
