@@ -1,0 +1,163 @@
+# =============================================================================
+# build.py    One cell from schematic to layout, checks and views
+# =============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import BUILD, ROOT
+from . import lef as lef_writer
+from . import magic, netlist
+from .kit import KitError, klayout_env, python_exe, tech_dir
+
+LAYOUT_DIR = ROOT / "layout"
+SCHEM_DIR = ROOT / "schem"
+
+
+class BuildError(Exception):
+    def __init__(self, cell, step, message):
+        super().__init__(f"{cell}: {step} failed: {message}")
+        self.cell = cell
+        self.step = step
+
+
+def cells():
+    """Every cell that has both a schematic and a layout generator."""
+    drawn = {p.stem for p in LAYOUT_DIR.glob("*.py")}
+    return sorted(p.stem for p in SCHEM_DIR.glob("*.sch") if p.stem in drawn)
+
+
+def workers():
+    return max(1, min(4, os.cpu_count() or 1))
+
+
+def run(cell, step, command, log_path, env=None, cwd=None):
+    log_path.parent.mkdir(parents=True, exist_ok=True)
+    with open(log_path, "w") as log:
+        try:
+            result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=env,
+                                    cwd=cwd, stdin=subprocess.DEVNULL)
+        except FileNotFoundError as error:
+            raise BuildError(cell, step, f"{error.filename} not found") from None
+    if result.returncode != 0:
+        raise BuildError(cell, step, f"exit code {result.returncode}, log in {log_path}")
+    return log_path.read_text(errors="replace")
+
+
+# -----------------------------------------------------------------------------
+# Steps
+# -----------------------------------------------------------------------------
+
+def step_netlist(cell):
+    try:
+        return netlist.netlist_cell(SCHEM_DIR / f"{cell}.sch", BUILD / "cdl")
+    except (netlist.NetlistError, KitError) as error:
+        raise BuildError(cell, "netlist", str(error)) from None
+
+
+def step_layout(cell, cdl_path):
+    gds_path = BUILD / "gds" / f"{cell}.gds"
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    gds_path.unlink(missing_ok=True)
+    command = ["klayout", "-zz", "-rd", f"cdl_file={cdl_path}", "-rd", f"out={gds_path}",
+               "-r", str(LAYOUT_DIR / f"{cell}.py")]
+    text = run(cell, "layout", command, BUILD / "logs" / f"{cell}.layout.log", env=klayout_env())
+    if "ERROR" in text or not gds_path.is_file():
+        raise BuildError(cell, "layout", f"no layout written, log in {BUILD / 'logs' / f'{cell}.layout.log'}")
+    return gds_path
+
+
+def step_drc(cell, gds_path):
+    run_dir = BUILD / "drc" / cell
+    shutil.rmtree(run_dir, ignore_errors=True)
+    deck = tech_dir("klayout") / "tech" / "drc" / "run_drc.py"
+    # Density is a chip-level rule: a lone 20 um cell cannot hold the fill that
+    # the ring and core provide, so it is judged on the assembled ring.
+    command = [python_exe(), str(deck), f"--path={gds_path}", f"--topcell={cell}",
+               f"--run_dir={run_dir}", "--no_density", f"--mp={workers()}"]
+    log = BUILD / "logs" / f"{cell}.drc.log"
+    try:
+        text = run(cell, "drc", command, log)
+    except BuildError:
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        violated = re.search(r"Violated rules are : (.*)", text)
+        if violated:
+            raise BuildError(cell, "drc", f"violations of {violated.group(1).strip()}, report in {run_dir}") from None
+        raise
+    if "No DRC violations detected" not in text:
+        raise BuildError(cell, "drc", f"no verdict in {log}")
+
+
+def step_lvs(cell, gds_path, cdl_path):
+    run_dir = BUILD / "lvs" / cell
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    deck = tech_dir("klayout") / "tech" / "lvs" / "run_lvs.py"
+    command = [python_exe(), str(deck), f"--layout={gds_path}", f"--netlist={cdl_path}",
+               f"--topcell={cell}", f"--run_dir={run_dir}", "--run_mode=deep"]
+    text = run(cell, "lvs", command, BUILD / "logs" / f"{cell}.lvs.log", cwd=run_dir)
+    if "Netlists match" not in text:
+        raise BuildError(cell, "lvs", f"netlists do not match, report in {run_dir}")
+
+
+def step_extract(cell, gds_path):
+    try:
+        return magic.extract(gds_path, cell, BUILD / "pex" / f"{cell}.spice", BUILD / "pex" / "runs" / cell)
+    except (magic.MagicError, KitError) as error:
+        raise BuildError(cell, "extract", str(error)) from None
+
+
+def step_lef(cell, gds_path):
+    out = BUILD / "lef" / f"{cell}.lef"
+    try:
+        lef_writer.write_lef(gds_path, cell, lef_writer.layout_template().load(), out)
+    except (lef_writer.LefError, OSError) as error:
+        raise BuildError(cell, "lef", str(error)) from None
+    return out
+
+
+# -----------------------------------------------------------------------------
+# Whole build
+# -----------------------------------------------------------------------------
+
+def build(cell, checks=True, progress=print):
+    if cell not in cells():
+        raise BuildError(cell, "setup", f"unknown cell; cells drawn: {', '.join(cells()) or 'none'}")
+
+    progress(f"[{cell}] netlist")
+    cdl_path = step_netlist(cell)
+    progress(f"[{cell}] layout")
+    gds_path = step_layout(cell, cdl_path)
+    if checks:
+        progress(f"[{cell}] drc")
+        step_drc(cell, gds_path)
+        progress(f"[{cell}] lvs")
+        step_lvs(cell, gds_path, cdl_path)
+    progress(f"[{cell}] extract")
+    step_extract(cell, gds_path)
+    progress(f"[{cell}] lef")
+    step_lef(cell, gds_path)
+    progress(f"[{cell}] done")
+
+
+def main(argv):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="lumen-hyst build")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: every drawn cell)")
+    parser.add_argument("--views-only", action="store_true",
+                        help="draw, extract and write views; leave DRC and LVS to signoff")
+    args = parser.parse_args(argv)
+
+    failed = []
+    for cell in args.cells or cells():
+        try:
+            build(cell, checks=not args.views_only)
+        except BuildError as error:
+            print(f"build: {error}", file=sys.stderr)
+            failed.append(cell)
+    return 1 if failed else 0

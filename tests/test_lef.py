@@ -1,0 +1,185 @@
+# =============================================================================
+# test_lef.py    Abstract view of a synthetic receiver cell
+# =============================================================================
+
+import re
+
+import pytest
+
+try:
+    import pya as db
+except ImportError:
+    import klayout.db as db
+
+from lumen_hyst.lef import LefError, layout_template, write_lef
+
+CELL = "st_synthetic"
+WIRES = {"A": 6.0, "Y": 14.0}
+
+
+@pytest.fixture(scope="module")
+def template():
+    return layout_template().load()
+
+
+def build_cell(path, template, drop_label=None, drop_rail=None):
+    layers = layout_template().LAYERS
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(CELL)
+
+    def box(name, x0, y0, x1, y1):
+        cell.shapes(layout.layer(*layers[name])).insert(db.DBox(x0, y0, x1, y1))
+
+    def label(name, text, x, y):
+        if text != drop_label:
+            cell.shapes(layout.layer(*layers[name])).insert(db.DText(text, x, y))
+
+    # Rails
+    for rail in template.rails:
+        if (rail.net, rail.layer) == drop_rail:
+            continue
+        box(rail.layer, 0, rail.y0, template.width, rail.y1)
+        box(rail.layer + ".pin", 0, rail.y0, template.width, rail.y1)
+        label(rail.layer + ".text", rail.net, template.width / 2, (rail.y0 + rail.y1) / 2)
+
+    # Signal wires with their stubs
+    for name, x in WIRES.items():
+        box("Metal2", x - 0.15, 150, x + 0.15, template.height)
+        box("Metal2.pin", x - 0.15, 150, x + 0.15, template.height)
+        box("Metal3", x - 0.25, template.height - 0.3, x + 0.25, template.height)
+        box("Metal3.pin", x - 0.25, template.height - 0.3, x + 0.25, template.height)
+        label("Metal2.text", name, x, 170)
+        label("Metal3.text", name, x, template.height - 0.15)
+
+    # Internal wiring
+    box("Metal1", 2, 140, 18, 141)
+    box("Via1", 5.905, 140.405, 6.095, 140.595)
+    box("Metal2", 5.85, 140, 6.15, 150)
+    box("Metal2", 5.85, 145, 9, 145.3)
+    box("Via2", 8.5, 137.0, 8.69, 137.19)
+    box("Metal2", 8.4, 136.9, 9, 145.3)
+    box("Metal3", 2, 136.5, 10, 137.5)
+    box("prBoundary", 0, 0, template.width, template.height)
+
+    layout.write(str(path))
+    return path
+
+
+def parse(text):
+    pins, obstructions = {}, []
+    for match in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1\n", text, re.M | re.S):
+        body = match.group(2)
+        pins[match.group(1)] = {
+            "direction": re.search(r"DIRECTION (\S+) ;", body).group(1),
+            "use": re.search(r"USE (\S+) ;", body).group(1),
+            "rects": layer_rects(body),
+        }
+    block = re.search(r"^  OBS\n(.*?)^  END\n", text, re.M | re.S)
+    if block:
+        obstructions = layer_rects(block.group(1))
+    return pins, obstructions
+
+
+def layer_rects(body):
+    rects, layer = [], None
+    for line in body.splitlines():
+        if m := re.match(r"\s*LAYER (\S+) ;", line):
+            layer = m.group(1)
+        elif m := re.match(r"\s*RECT (\S+) (\S+) (\S+) (\S+) ;", line):
+            rects.append((layer, tuple(float(v) for v in m.groups())))
+    return rects
+
+
+def rounded(*values):
+    return tuple(round(v, 3) for v in values)
+
+
+@pytest.fixture
+def lef_text(tmp_path, template):
+    gds = build_cell(tmp_path / "cell.gds", template)
+    return write_lef(gds, CELL, template, tmp_path / "cell.lef").read_text()
+
+
+# -----------------------------------------------------------------------------
+# Good cell
+# -----------------------------------------------------------------------------
+
+def test_macro_header(lef_text):
+    assert "VERSION 5.7 ;" in lef_text
+    assert f"MACRO {CELL}\n" in lef_text
+    assert "    CLASS PAD ;" in lef_text
+    assert "    SIZE 20.000 BY 180.000 ;" in lef_text
+    assert "    SITE sg13g2_ioSite ;" in lef_text
+    assert "    SYMMETRY X Y R90 ;" in lef_text
+    assert f"FOREIGN {CELL} 0.000 0.000 ;" in lef_text
+
+
+def test_signal_pins(lef_text):
+    pins, _ = parse(lef_text)
+    assert pins["A"]["direction"] == "INPUT"
+    assert pins["Y"]["direction"] == "OUTPUT"
+    for name, x in WIRES.items():
+        assert pins[name]["use"] == "SIGNAL"
+        assert pins[name]["rects"] == [
+            ("Metal2", rounded(x - 0.15, 150.0, x + 0.15, 180.0)),
+            ("Metal3", rounded(x - 0.25, 179.7, x + 0.25, 180.0)),
+        ]
+
+
+def test_rail_pins(lef_text, template):
+    pins, _ = parse(lef_text)
+    assert {pins[n]["use"] for n in ("iovdd", "vdd")} == {"POWER"}
+    assert {pins[n]["use"] for n in ("iovss", "vss")} == {"GROUND"}
+    for rail in template.rails:
+        assert (rail.layer, rounded(0.0, rail.y0, 20.0, rail.y1)) in pins[rail.net]["rects"]
+    assert sum(len(p["rects"]) for n, p in pins.items() if n not in WIRES) == len(template.rails)
+
+
+def test_all_metal_under_pin_or_obs(lef_text, tmp_path, template):
+    pins, obstructions = parse(lef_text)
+    assert {layer for layer, _ in obstructions} >= {"Metal1", "Metal2", "Metal3", "Via1", "Via2"}
+
+    def region(rects, layer):
+        return db.Region([db.DBox(*r).to_itype(0.001) for l, r in rects if l == layer])
+
+    pin_rects = [item for pin in pins.values() for item in pin["rects"]]
+    for name, x in WIRES.items():
+        wire = db.Region(db.DBox(x - 0.15, 150, x + 0.15, 180).to_itype(0.001))
+        assert (wire & region(obstructions, "Metal2")).is_empty()
+
+    layout = db.Layout()
+    layout.read(str(tmp_path / "cell.gds"))
+    cell = layout.cell(CELL)
+    for name in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+        drawn = db.Region(cell.begin_shapes_rec(layout.find_layer(*layout_template().LAYERS[name])))
+        covered = region(pin_rects, name) + region(obstructions, name)
+        assert (drawn - covered).is_empty(), name
+
+
+# -----------------------------------------------------------------------------
+# Faulty cells
+# -----------------------------------------------------------------------------
+
+def test_missing_label_fails(tmp_path, template):
+    gds = build_cell(tmp_path / "cell.gds", template, drop_label="Y")
+    with pytest.raises(LefError, match=f"{CELL}: pin Y is not labelled"):
+        write_lef(gds, CELL, template, tmp_path / "cell.lef")
+    assert not (tmp_path / "cell.lef").exists()
+
+
+def test_missing_rail_fails(tmp_path, template):
+    gds = build_cell(tmp_path / "cell.gds", template, drop_rail=("vdd", "Metal4"))
+    with pytest.raises(LefError, match=r"rail vdd on Metal4 at y 140.000..155.800 is missing"):
+        write_lef(gds, CELL, template, tmp_path / "cell.lef")
+
+
+def test_missing_gds_fails(tmp_path, template):
+    with pytest.raises(LefError, match="GDS not found"):
+        write_lef(tmp_path / "absent.gds", CELL, template, tmp_path / "cell.lef")
+
+
+def test_unknown_cell_fails(tmp_path, template):
+    gds = build_cell(tmp_path / "cell.gds", template)
+    with pytest.raises(LefError, match="no cell st_absent"):
+        write_lef(gds, "st_absent", template, tmp_path / "cell.lef")
