@@ -42,7 +42,7 @@ CONT_ACTIV   = 0.07
 PAD          = 0.39      # square Metal1/Metal2 landing pad of a single via
 
 # Stub-local x of the Metal2 straps that join a net's separate rails
-JOIN_X = {"iovss": 0.5, "iovdd": 1.25}
+JOIN_X = {"iovss": 0.6, "iovdd": 1.25}
 
 
 def snap(value):
@@ -201,7 +201,7 @@ class Canvas:
                 continue
             centres = [(r.y0 + r.y1) / 2 for r in rails]
             for x in (local, t.width - local):
-                self.box("Metal2", x - 0.2, centres[0], x + 0.2, centres[-1])
+                self.box("Metal2", x - 0.15, centres[0], x + 0.15, centres[-1])
                 for y in centres:
                     self.via(x, y, "Metal2", "Metal3")
 
