@@ -4,6 +4,7 @@
 
 CELLS   := $(filter $(basename $(notdir $(wildcard layout/*.py))),$(basename $(notdir $(wildcard schem/*.sch))))
 SETUP   := build/.setup
+LUMEN   := python3 -m lumen_hyst.cli
 SIGNOFF := signoff run signoff/receivers.toml
 
 .PHONY: all setup netlist cells ci-cells views signoff test clean
@@ -17,15 +18,15 @@ $(SETUP): tools/setup.sh pyproject.toml
 	@mkdir -p build && touch $@
 
 netlist: $(SETUP)
-	lumen-hyst netlist
+	$(LUMEN) netlist
 
 # Interactive build: layout, kit DRC and LVS, extraction and LEF of every cell
 cells: $(SETUP)
-	lumen-hyst build $(CELLS)
+	$(LUMEN) build $(CELLS)
 
 # CI build: DRC and LVS are left to signoff, so each layout is checked once
 ci-cells: $(SETUP)
-	lumen-hyst build --views-only $(CELLS)
+	$(LUMEN) build --views-only $(CELLS)
 
 views:
 	mkdir -p lef

@@ -1,0 +1,46 @@
+# lumen-hyst
+
+lumen-hyst is a library of single-input Schmitt-trigger receivers for the IHP SG13G2 pad ring. A receiver sits beside the kit's sg13g2_io cells, takes a slow 3.3 V signal on A and drives a 3.3 V output Y with hysteresis. Every cell is generated from source: the xschem schematic is the reference netlist, a KLayout Python generator draws the layout from the kit's SG13_dev PCells with the sizes read from that netlist, and the kit's DRC and LVS decks, Magic extraction and `signoff run` judge the result.
+
+## 1. Set-up and use
+
+The machine must carry the ihp-sg13g2 kit under `PDK_ROOT` and the tools xschem, KLayout, Magic, Netgen, ngspice and `signoff`. The two commands below install the rest (Debian packages and the Python package) on first use.
+
+| Command | Result |
+|---|---|
+| `make` | builds every cell drawn so far (layout, kit DRC and LVS, extraction, LEF) and runs its sign-off |
+| `make test` | runs the tests |
+
+Other targets are listed in the next table.
+
+| Target | Result |
+|---|---|
+| `make netlist` | CDL of every schematic in build/cdl/ |
+| `make cells` | the interactive build of every cell, with the kit's DRC and LVS |
+| `make ci-cells` | layout, extraction and LEF only, as in CI, where DRC and LVS run once inside `signoff run` |
+| `make views` | copies build/lef into lef/ for a deliberate commit |
+| `make signoff` | `signoff run signoff/receivers.toml`, then the pending list |
+
+The same steps are available as `lumen-hyst netlist` and `lumen-hyst build CELL [--views-only]`. Every output goes under build/, which is never committed.
+
+## 2. Sign-off
+
+The project needs the `signoff` command, which is installed with the machine and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and the library is not released while that list holds a row.
+
+The configuration is signoff/receivers.toml, which includes the locked limits in signoff/receivers.limits.toml. The locked files are copies of the project's specification and are never edited here.
+
+## 3. Cells
+
+The cells drawn so far are listed in the next table.
+
+| Cell | Topology | Sense | Width |
+|---|---|---|---|
+| st_conventional | conventional six-transistor trigger (thesis, Section 6.1) | inverting | 20 um |
+
+Every cell is 180 um tall on sg13g2_ioSite and one receiver width wide, so that any receiver can replace another in the ring. The supply rails of sg13g2_Filler200 cross the whole cell on Metal3 to TopMetal2, and the kit's guard bands are continued at both sides and tied to their rails. A and Y are Metal2 pins that run to the top edge with a Metal3 stub, as p2c and padres of the kit's pad cells do.
+
+The kit's pad cells tap the one p-substrate from both iovss and vss, so the two grounds are a single net wherever both bands are drawn. The schematics join them as the kit's own netlists do, through ptap1 devices to the substrate net sub!.
+
+## 4. Checks left to other levels
+
+The interactive build runs the kit's DRC without its density rules, as `signoff run` does for cells. A lone 20 by 180 um cell cannot meet the minimum metal and active densities (M1.j, M2.j, M3.k, M4.k, M5.k, TM1.d, AFil.g, GFil.g fail on st_conventional), which are met by the fill of the assembled ring and core. Antenna rules are not run, as in `signoff run`.
