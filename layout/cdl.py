@@ -104,3 +104,28 @@ def tap_size(device):
         raise CdlError(f"tap {device.name}: A and P fit no rectangle")
     root = max(root, 0.0) ** 0.5
     return ((half - root) / 2, (half + root) / 2)
+
+
+# Legal drawn sizes of the kit's MOS devices (um): finger width range, least length
+MOS_LIMITS = {
+    "sg13_hv_nmos": (0.30, 10.0, 0.45),
+    "sg13_hv_pmos": (0.30, 10.0, 0.40),
+    "sg13_lv_nmos": (0.15, 10.0, 0.13),
+    "sg13_lv_pmos": (0.15, 10.0, 0.13),
+}
+
+
+def check_mos(device):
+    """Refuse a size the PCell would silently redraw or the models do not cover."""
+    if device.model not in MOS_LIMITS:
+        raise CdlError(f"{device.name}: unknown MOS model {device.model}")
+    least_w, most_w, least_l = MOS_LIMITS[device.model]
+    fingers = int(device.params.get("ng", 1))
+    if fingers < 1:
+        raise CdlError(f"{device.name}: ng={fingers}")
+    finger = device.um("w") / fingers
+    length = device.um("l")
+    if not least_w - 1e-6 <= finger <= most_w + 1e-6:
+        raise CdlError(f"{device.name}: finger width {finger:.3f} um outside {least_w} to {most_w} um")
+    if length < least_l - 1e-6:
+        raise CdlError(f"{device.name}: length {length:.3f} um below {least_l} um")

@@ -54,6 +54,7 @@ def main(cdl_path, out_path):
 
     for name in ("M1", "M2", "M3", "M4", "M5", "M6"):
         device, params = size(name)
+        cdl.check_mos(device)
         if params["ng"] != "1":
             raise cdl.CdlError(f"{CELL}: {name} must have one finger, the floorplan has one gate per column")
 

@@ -1,0 +1,39 @@
+# =============================================================================
+# test_sizes.py    Legal MOS sizes before drawing
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+
+import cdl  # noqa: E402
+
+
+def mos(model, w, l, ng=1):
+    return cdl.Device("M1", model, ["d", "g", "s", "b"], {"w": w * 1e-6, "l": l * 1e-6, "ng": ng})
+
+
+def test_legal_sizes_pass():
+    cdl.check_mos(mos("sg13_hv_nmos", 4.0, 0.45))
+    cdl.check_mos(mos("sg13_hv_pmos", 0.30, 0.40))
+    cdl.check_mos(mos("sg13_hv_nmos", 20.0, 0.45, ng=2))
+
+
+@pytest.mark.parametrize("model, w, l, ng, words", [
+    ("sg13_hv_pmos", 0.29, 0.45, 1, "finger width 0.290"),
+    ("sg13_hv_nmos", 10.01, 0.45, 1, "finger width 10.010"),
+    ("sg13_hv_nmos", 0.58, 0.45, 2, "finger width 0.290"),
+    ("sg13_hv_nmos", 2.0, 0.44, 1, "length 0.440"),
+    ("sg13_hv_pmos", 2.0, 0.39, 1, "length 0.390"),
+])
+def test_sizes_just_past_each_limit_fail(model, w, l, ng, words):
+    with pytest.raises(cdl.CdlError, match=words):
+        cdl.check_mos(mos(model, w, l, ng))
+
+
+def test_unknown_model_fails():
+    with pytest.raises(cdl.CdlError, match="unknown MOS model"):
+        cdl.check_mos(mos("nokit_nmos", 1.0, 0.5))
