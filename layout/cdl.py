@@ -32,7 +32,7 @@ class Subckt:
 
 
 def number(text):
-    m = re.fullmatch(r"([-+]?[\d.]+(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.strip().lower())
     if not m:
         raise CdlError(f"not a number: '{text}'")
     return float(m.group(1)) * SCALE.get(m.group(2) or "", 1.0)

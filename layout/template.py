@@ -131,6 +131,10 @@ def read_lef(path):
         raise TemplateError(f"IO LEF not found: {path}")
     text = path.read_text(errors="replace")
 
+    for kind, name in re.findall(r"^\s*(SITE|MACRO)\s+(\S+)\s*$", text, re.M):
+        if not re.search(rf"^\s*END\s+{re.escape(name)}\s*$", text, re.M):
+            raise TemplateError(f"{path}: {kind.lower()} {name} has no END {name}, the LEF is truncated")
+
     sites = {}
     for m in re.finditer(r"^\s*SITE\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
         size = re.search(r"SIZE\s+([-\d.]+)\s+BY\s+([-\d.]+)\s*;", m.group(2))

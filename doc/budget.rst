@@ -1,0 +1,76 @@
+=================
+lumen-hyst budget
+=================
+
+1. Method
+=========
+
+CI must finish on a 2-core machine. Its cost is kept as a sum of counts times unit costs, with a margin of one third, and each unit cost is replaced by a measured one as soon as the part exists. Costs are given in core-minutes (user plus system CPU time), which carry over from the 8-core machine on which they were measured, and beside them the wall time of that machine.
+
+2. Measured unit costs
+======================
+
+The measurements in the next table were taken on a clean clone at commit ce80e73 with ``/usr/bin/time``, running ``python3 -m lumen_hyst.cli build --views-only st_conventional`` and ``signoff run signoff/receivers.toml --only drc,lvs,pex,lef,original``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Item, per unit
+     - Target
+     - CPU
+     - Wall (8 cores)
+   * - Draw, extract and write views, one cell
+     - 1 min
+     - 0.20 min
+     - 12 s
+   * - signoff drc, lvs, pex, lef and original, one cell
+     - 1.5 min
+     - 0.69 min
+     - 19 s
+
+About 5 s of the draw step is spent reading the kit's IO GDS for the template's edge bands. The kit's DRC takes most of the sign-off time and runs on several threads.
+
+3. Projection for the first release
+===================================
+
+The next table projects the first release from the counts of the plan. Items that are not built yet keep their target cost until they are measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 15 15
+
+   * - Item
+     - Count
+     - Unit cost
+     - Core-min
+   * - Draw, extract and write views
+     - 10 cells
+     - 0.20 min (measured)
+     - 2.0
+   * - signoff drc, lvs, pex, lef, original
+     - 10 cells and the ring segment
+     - 0.69 min (measured)
+     - 7.6
+   * - Liberty
+     - 8 logic cells times 2 corners
+     - 2 min (target)
+     - 32.0
+   * - Spec bench run
+     - 8 cells times 2 corners times 3 temperatures
+     - 5 s (target)
+     - 4.0
+   * - Logic and arc re-simulation by signoff
+     - 8 cells times 2 corners
+     - 1 min (target)
+     - 16.0
+   * - Fault copies
+     - 3
+     - 3 min (target)
+     - 9.0
+   * - Total
+     -
+     -
+     - 70.6
+
+With the margin of one third the total is 94 core-min, or 47 min on two cores, against 117 core-min in the plan. Liberty remains the largest item and the first place to trim. The ring segment is costed at one cell's sign-off, which its size will exceed, so it is measured when it is assembled.

@@ -1,0 +1,186 @@
+# =============================================================================
+# test_build.py    Build steps and the lumen-hyst command
+# =============================================================================
+
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from lumen_hyst import ROOT, build, netlist
+
+CELL = "st_conventional"
+
+FAILING_GENERATOR = """\
+raise RuntimeError("drawing failed on purpose")
+"""
+
+SILENT_GENERATOR = """\
+print("nothing drawn")
+"""
+
+VIOLATING_DECK = """\
+import sys
+print("Running DRC on the fake deck")
+print("Violated rules are : {'M1.a'}")
+sys.exit(1)
+"""
+
+CRASHING_DECK = """\
+import sys
+print("deck crashed")
+sys.exit(3)
+"""
+
+SILENT_DECK = """\
+print("deck finished")
+"""
+
+
+def lumen(*args):
+    return subprocess.run([sys.executable, "-m", "lumen_hyst.cli", *args], cwd=ROOT,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
+
+
+@pytest.fixture
+def sandbox(tmp_path, monkeypatch):
+    """Copies of the layout and schematic folders, and a build folder of our own."""
+    layout_dir = tmp_path / "layout"
+    schem_dir = tmp_path / "schem"
+    build_dir = tmp_path / "build"
+    shutil.copytree(ROOT / "layout", layout_dir, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "schem", schem_dir)
+    build_dir.mkdir()
+
+    monkeypatch.setattr(build, "LAYOUT_DIR", layout_dir)
+    monkeypatch.setattr(build, "SCHEM_DIR", schem_dir)
+    monkeypatch.setattr(build, "BUILD", build_dir)
+    monkeypatch.setattr(netlist, "BUILD", build_dir)
+    return tmp_path
+
+
+@pytest.fixture
+def fake_deck(sandbox, monkeypatch):
+    """Replaces the kit's DRC deck by a script of the test's choosing."""
+    deck = sandbox / "klayout" / "tech" / "drc" / "run_drc.py"
+    deck.parent.mkdir(parents=True)
+    monkeypatch.setattr(build, "tech_dir", lambda tool: sandbox / tool)
+    monkeypatch.setattr(build, "python_exe", lambda: sys.executable)
+    return deck
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+def test_unknown_cell_names_cell_and_step():
+    result = lumen("build", "nosuchcell")
+    assert result.returncode != 0
+    assert "nosuchcell" in result.stderr
+    assert "setup" in result.stderr
+    assert CELL in result.stderr
+
+
+def test_unknown_command_exits_2():
+    result = lumen("nosuchcommand")
+    assert result.returncode == 2
+    assert "unknown command 'nosuchcommand'" in result.stderr
+
+
+def test_no_command_exits_2():
+    result = lumen()
+    assert result.returncode == 2
+    assert "usage: lumen-hyst" in result.stdout
+
+
+def test_cells_lists_drawn_cells():
+    assert CELL in build.cells()
+
+
+def test_cells_need_schematic_and_layout(sandbox):
+    (sandbox / "layout" / "st_layout_only.py").write_text(SILENT_GENERATOR)
+    (sandbox / "schem" / "st_schematic_only.sch").write_text("")
+    assert build.cells() == [CELL]
+
+
+def test_unknown_cell_raises_setup_error(sandbox):
+    with pytest.raises(build.BuildError, match="nosuchcell: setup failed") as caught:
+        build.build("nosuchcell", progress=lambda line: None)
+    assert caught.value.step == "setup"
+    assert caught.value.cell == "nosuchcell"
+
+
+# -----------------------------------------------------------------------------
+# Failing steps
+# -----------------------------------------------------------------------------
+
+def test_failing_generator_names_layout(sandbox):
+    (sandbox / "layout" / f"{CELL}.py").write_text(FAILING_GENERATOR)
+    steps = []
+    with pytest.raises(build.BuildError, match=f"{CELL}: layout failed") as caught:
+        build.build(CELL, checks=False, progress=steps.append)
+
+    assert caught.value.step == "layout"
+    assert caught.value.cell == CELL
+    assert steps == [f"[{CELL}] netlist", f"[{CELL}] layout"]
+    assert (sandbox / "build" / "cdl" / f"{CELL}.cdl").is_file()
+    log = sandbox / "build" / "logs" / f"{CELL}.layout.log"
+    assert str(log) in str(caught.value)
+    assert "drawing failed on purpose" in log.read_text()
+
+
+def test_generator_writing_nothing_names_layout(sandbox):
+    (sandbox / "layout" / f"{CELL}.py").write_text(SILENT_GENERATOR)
+    cdl_path = sandbox / "build" / "cdl" / f"{CELL}.cdl"
+    with pytest.raises(build.BuildError, match=f"{CELL}: layout failed: no layout written") as caught:
+        build.step_layout(CELL, cdl_path)
+    assert caught.value.step == "layout"
+
+
+def test_drc_violations_name_drc(fake_deck, sandbox):
+    fake_deck.write_text(VIOLATING_DECK)
+    with pytest.raises(build.BuildError, match=f"{CELL}: drc failed: violations of \\{{'M1.a'\\}}") as caught:
+        build.step_drc(CELL, sandbox / "cell.gds")
+    assert caught.value.step == "drc"
+
+
+def test_drc_violations_stop_the_build(fake_deck, sandbox, monkeypatch):
+    fake_deck.write_text(VIOLATING_DECK)
+    monkeypatch.setattr(build, "step_netlist", lambda cell: sandbox / "cell.cdl")
+    monkeypatch.setattr(build, "step_layout", lambda cell, cdl_path: sandbox / "cell.gds")
+    steps = []
+    with pytest.raises(build.BuildError, match="M1.a") as caught:
+        build.build(CELL, progress=steps.append)
+    assert caught.value.step == "drc"
+    assert steps[-1] == f"[{CELL}] drc"
+
+
+def test_crashing_deck_names_drc(fake_deck, sandbox):
+    fake_deck.write_text(CRASHING_DECK)
+    with pytest.raises(build.BuildError, match=f"{CELL}: drc failed: exit code 3") as caught:
+        build.step_drc(CELL, sandbox / "cell.gds")
+    assert caught.value.step == "drc"
+
+
+def test_deck_without_verdict_names_drc(fake_deck, sandbox):
+    fake_deck.write_text(SILENT_DECK)
+    with pytest.raises(build.BuildError, match=f"{CELL}: drc failed: no verdict") as caught:
+        build.step_drc(CELL, sandbox / "cell.gds")
+    assert caught.value.step == "drc"
+
+
+def test_missing_interpreter_names_drc(fake_deck, sandbox, monkeypatch):
+    fake_deck.write_text(VIOLATING_DECK)
+    monkeypatch.setattr(build, "python_exe", lambda: str(sandbox / "no-python"))
+    with pytest.raises(build.BuildError, match=f"{CELL}: drc failed: .*no-python not found") as caught:
+        build.step_drc(CELL, sandbox / "cell.gds")
+    assert caught.value.step == "drc"
+
+
+def test_build_command_reports_failed_step(fake_deck, sandbox, monkeypatch, capsys):
+    fake_deck.write_text(VIOLATING_DECK)
+    monkeypatch.setattr(build, "step_netlist", lambda cell: sandbox / "cell.cdl")
+    monkeypatch.setattr(build, "step_layout", lambda cell, cdl_path: sandbox / "cell.gds")
+    assert build.main([CELL]) == 1
+    assert f"build: {CELL}: drc failed: violations of" in capsys.readouterr().err
