@@ -174,15 +174,20 @@ def read_lef(path):
 # Edge bands of the kit filler
 # -----------------------------------------------------------------------------
 
-def read_bands(gds_path, cell_name=BAND_CELL):
+def read_cell(gds_path, cell_name, what="GDS"):
     gds_path = Path(gds_path)
     if not gds_path.is_file():
-        raise TemplateError(f"IO GDS not found: {gds_path}")
+        raise TemplateError(f"{what} not found: {gds_path}")
     layout = db.Layout()
     layout.read(str(gds_path))
     cell = layout.cell(cell_name)
     if cell is None:
         raise TemplateError(f"{gds_path}: no cell {cell_name}")
+    return layout, cell
+
+
+def read_bands(gds_path, cell_name=BAND_CELL):
+    layout, cell = read_cell(gds_path, cell_name, "IO GDS")
     dbu = layout.dbu
 
     probe = db.Box(int(-2 / dbu), 0, int(EDGE_PROBE_UM / dbu), cell.bbox().top)

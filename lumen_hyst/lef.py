@@ -50,15 +50,11 @@ def layout_template():
 # -----------------------------------------------------------------------------
 
 def read_cell(gds_path, cell_name):
-    gds_path = Path(gds_path)
-    if not gds_path.is_file():
-        raise LefError(f"GDS not found: {gds_path}")
-    layout = db.Layout()
-    layout.read(str(gds_path))
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise LefError(f"{gds_path}: no cell {cell_name}")
-    return layout, cell
+    module = layout_template()
+    try:
+        return module.read_cell(gds_path, cell_name)
+    except module.TemplateError as error:
+        raise LefError(str(error)) from None
 
 
 def layer_region(layout, cell, gds_layer):
