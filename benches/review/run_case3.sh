@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# =============================================================================
+# run_case3.sh    case3_swing_load.sp at ss 3.0 V 125 C and tt 3.3 V 27 C
+# =============================================================================
+set -euo pipefail
+
+here=$(cd "$(dirname "$0")" && pwd)
+work=$(mktemp -d -t case3.XXXXXX)
+export PDK=ihp-sg13g2
+cp "$here/st_conventional_sch.spice" "$work/"
+
+# the kit's ngspice set-up, with its kit named
+sed 's:\$PDK/:ihp-sg13g2/:g' "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" > "$work/.spiceinit"
+
+for point in "ss 3.0 125" "tt 3.3 27"; do
+    set -- $point
+    deck=$work/case3_$1.sp
+    sed -e "s/mos_ss/mos_$1/" -e "s/^.temp 125/.temp $3/" -e "s/^Vio iovdd 0 3.0/Vio iovdd 0 $2/" \
+        "$here/case3_swing_load.sp" > "$deck"
+    echo "# $1 $2 V $3 C"
+    (cd "$work" && ngspice -b "$deck" 2>&1) | grep -E '^[a-z_]+ = '
+done
