@@ -7,7 +7,14 @@ set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 work=$(mktemp -d -t case3.XXXXXX)
 export PDK=ihp-sg13g2
-cp "$here/st_conventional_sch.spice" "$work/"
+cdl=$(cd "$here/../.." && pwd)/build/cdl/st_conventional.cdl
+if [ ! -f "$cdl" ]; then
+    echo "run_case3: $cdl not found, run make netlist first" >&2
+    exit 1
+fi
+
+# simulation netlist from the schematic: kit MOS are subcircuits, taps are wires
+sed -e '/^R/d' -e 's/^MM/XM/' -e 's/ sub! / iovss /' -e 's/ well / iovdd /' "$cdl" > "$work/st_conventional_sch.spice"
 
 # the kit's ngspice set-up, with its kit named
 sed 's:\$PDK/:ihp-sg13g2/:g' "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" > "$work/.spiceinit"
