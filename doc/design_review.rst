@@ -71,3 +71,33 @@ The plan was reviewed before any cell was drawn, and each finding was given a fi
      - low
      - The ring segment grows with the groups. Group 1's holds the pad cell, the three group-1 receivers, out_core and a kit filler in both flips.
      - Not covered yet. The ring segment and signoff/ring_segment.toml are on the pending list.
+
+2. Cases from a second review
+=============================
+
+A second reading of the plan raised four cases, each checked with the shortest simulation that shows it. The runs are ``benches/review/run_case1.sh``, ``run_case2.sh`` and ``run_case3.sh`` at the commit that adds this section, on the kit's models. ``run_case2.sh`` and ``run_case3.sh`` take st_conventional from build/cdl (``make netlist``), and ``run_case2.sh`` also runs the netlist of ``signoff extract`` where build/extracted holds it. The cases and their state are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Case
+     - Finding
+     - State
+   * - C1
+     - A Dokic N-type has feedback on its NMOS side only, so Y rises smoothly until the feedback device turns on. A 1.2 V stage behind it, switching near 0.55 V, flips first, and a few millivolts of noise on A flip it back.
+     - Holds. With a Dokic N-type sized for 0.515 V of hysteresis (tt, 27 C), the 1.2 V stage flips at A = 1.3117 V, when the feedback device has 0.432 V of gate-source voltage against a 0.605 V threshold, 7.0 mV of A before the jump. Raising A by 50 mV after the flip flips it back. With an inverter on iovdd between Y and the 1.2 V stage, the output holds.
+     - Not built yet. out_core's pending row carries the rule: a thick-oxide inverter on iovdd ahead of its vdd stages, and every receiver benched with out_core and a 50 mV reversal of A after each core transition.
+   * - C2
+     - The input levels are judged only at 3.3 V tt and 3.0 V ss, while V_HL rises with the supply. ``make corners`` runs 3.6 V only with ff, which lowers V_HL, and states no limit.
+     - Holds for the plan. st_conventional meets the limits at all five process corners at 3.0 and 3.6 V from -40 to 150 C, on the schematic and on the extracted netlist alike. Its worst V_HL is 1.861 V (sf, 3.6 V, 150 C), its worst V_LH 0.967 V (fs, 3.0 V, -40 C) and its least hysteresis 0.479 V (ff, 3.0 V, -40 C).
+     - ``make corners`` is not written yet. Its pending row states that it runs all five corners at 3.0 and 3.6 V against the locked limits and that a miss blocks release.
+   * - C3
+     - A 10 uA load drawn from Y in both states pulls a low output below ground, so the pull-down resistance adds to the swing instead of taking from it.
+     - Holds. At ss, 3.0 V, 125 C st_conventional's swing is 0.9966 with the one-way load and 0.9892 with a load that opposes each state. A pull-down of 4.7 kohm (M1 and M2 narrowed to 1 um) reads 1.008 one way and 0.977 opposing, a pass that should be a miss.
+     - The swing bench is not built yet. Its pending row states the load: 10 uA drawn out of Y when Y is high and driven into Y when Y is low. A swing above 1.0 is an error of the bench.
+   * - C4
+     - lv_stress is taken at the fastest transition of out_core's Liberty, whose index starts at the fastest edge the stress row allows, so the limit sets its own stimulus, and a receiver with a faster output edge is not covered.
+     - Not simulated, because out_core is not drawn.
+     - Not built yet. out_core's stress row in the pending list carries the rule: the fastest transition of its Liberty lies at or below the fastest extracted output edge of any receiver loaded by out_core, over all corners and temperatures, and lv_stress is run at that edge.

@@ -27,3 +27,8 @@ for point in "ss 3.0 125" "tt 3.3 27"; do
     echo "# $1 $2 V $3 C"
     (cd "$work" && ngspice -b "$deck" 2>&1) | grep -E '^[a-z_]+ = '
 done
+
+# a weak pull-down: M1 and M2 narrowed to 1 um at the slow point
+sed -i -e '/^XM[12] /s/ w=[^ ]*/ w=1u/' "$work/st_conventional_sch.spice"
+echo "# ss 3.0 V 125 C, M1 and M2 at 1 um"
+(cd "$work" && ngspice -b "$work/case3_ss.sp" 2>&1) | grep -E '^[a-z_]+ = '
