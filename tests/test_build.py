@@ -138,9 +138,14 @@ def test_generator_writing_nothing_names_layout(sandbox):
     assert caught.value.step == "layout"
 
 
-def test_drc_violations_name_drc(fake_deck, sandbox):
-    fake_deck.write_text(VIOLATING_DECK)
-    with pytest.raises(build.BuildError, match=f"{CELL}: drc failed: violations of \\{{'M1.a'\\}}") as caught:
+@pytest.mark.parametrize("deck, words", [
+    (VIOLATING_DECK, "violations of \\{'M1.a'\\}"),
+    (CRASHING_DECK, "exit code 3"),
+    (SILENT_DECK, "no verdict"),
+])
+def test_failing_deck_names_drc(fake_deck, sandbox, deck, words):
+    fake_deck.write_text(deck)
+    with pytest.raises(build.BuildError, match=f"{CELL}: drc failed: {words}") as caught:
         build.step_drc(CELL, sandbox / "cell.gds")
     assert caught.value.step == "drc"
 
@@ -154,20 +159,6 @@ def test_drc_violations_stop_the_build(fake_deck, sandbox, monkeypatch):
         build.build(CELL, progress=steps.append)
     assert caught.value.step == "drc"
     assert steps[-1] == f"[{CELL}] drc"
-
-
-def test_crashing_deck_names_drc(fake_deck, sandbox):
-    fake_deck.write_text(CRASHING_DECK)
-    with pytest.raises(build.BuildError, match=f"{CELL}: drc failed: exit code 3") as caught:
-        build.step_drc(CELL, sandbox / "cell.gds")
-    assert caught.value.step == "drc"
-
-
-def test_deck_without_verdict_names_drc(fake_deck, sandbox):
-    fake_deck.write_text(SILENT_DECK)
-    with pytest.raises(build.BuildError, match=f"{CELL}: drc failed: no verdict") as caught:
-        build.step_drc(CELL, sandbox / "cell.gds")
-    assert caught.value.step == "drc"
 
 
 def test_missing_interpreter_names_drc(fake_deck, sandbox, monkeypatch):

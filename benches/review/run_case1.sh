@@ -4,12 +4,8 @@
 # =============================================================================
 set -euo pipefail
 
-here=$(cd "$(dirname "$0")" && pwd)
-work=$(mktemp -d -t case1.XXXXXX)
-export PDK=ihp-sg13g2
-
-# the kit's ngspice set-up, with its kit named
-sed 's:\$PDK/:ihp-sg13g2/:g' "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" > "$work/.spiceinit"
+source "$(dirname "$0")/common.sh"
+new_run case1
 
 cp "$here/case1_dokic_n_chatter.sp" "$work/"
 (cd "$work" && ngspice -b case1_dokic_n_chatter.sp 2>&1) | grep -E '^[a-z_0-9]+ += '

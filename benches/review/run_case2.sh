@@ -4,28 +4,16 @@
 # =============================================================================
 set -euo pipefail
 
-here=$(cd "$(dirname "$0")" && pwd)
-root=$(cd "$here/../.." && pwd)
+source "$(dirname "$0")/common.sh"
+new_run case2
+schematic_netlist
 extracted=$root/build/extracted/st_conventional.spice
-work=$(mktemp -d -t case2.XXXXXX)
-export PDK=ihp-sg13g2
 
 # netlists
 netlists=(schematic)
 [ -f "$extracted" ] && netlists+=(extracted)
 
 # one run per corner and netlist
-cdl=$(cd "$here/../.." && pwd)/build/cdl/st_conventional.cdl
-if [ ! -f "$cdl" ]; then
-    echo "run_case2: $cdl not found, run make netlist first" >&2
-    exit 1
-fi
-
-# simulation netlist from the schematic: kit MOS are subcircuits, taps are wires
-sed -e '/^R/d' -e 's/^MM/XM/' -e 's/ sub! / iovss /' -e 's/ well / iovdd /' "$cdl" > "$work/st_conventional_sch.spice"
-
-# the kit's ngspice set-up, with its kit named
-sed 's:\$PDK/:ihp-sg13g2/:g' "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" > "$work/.spiceinit"
 for net in "${netlists[@]}"; do
     for corner in tt ss ff sf fs; do
         deck=$work/case2_${net}_$corner.sp

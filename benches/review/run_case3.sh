@@ -4,20 +4,9 @@
 # =============================================================================
 set -euo pipefail
 
-here=$(cd "$(dirname "$0")" && pwd)
-work=$(mktemp -d -t case3.XXXXXX)
-export PDK=ihp-sg13g2
-cdl=$(cd "$here/../.." && pwd)/build/cdl/st_conventional.cdl
-if [ ! -f "$cdl" ]; then
-    echo "run_case3: $cdl not found, run make netlist first" >&2
-    exit 1
-fi
-
-# simulation netlist from the schematic: kit MOS are subcircuits, taps are wires
-sed -e '/^R/d' -e 's/^MM/XM/' -e 's/ sub! / iovss /' -e 's/ well / iovdd /' "$cdl" > "$work/st_conventional_sch.spice"
-
-# the kit's ngspice set-up, with its kit named
-sed 's:\$PDK/:ihp-sg13g2/:g' "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" > "$work/.spiceinit"
+source "$(dirname "$0")/common.sh"
+new_run case3
+schematic_netlist
 
 for point in "ss 3.0 125" "tt 3.3 27"; do
     set -- $point
