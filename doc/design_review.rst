@@ -75,7 +75,7 @@ The plan was reviewed before any cell was drawn, and each finding was given a fi
 2. Cases from a second review
 =============================
 
-A second reading of the plan raised four cases, each checked with the shortest simulation that shows it. The runs are ``benches/review/run_case1.sh``, ``run_case2.sh`` and ``run_case3.sh`` at commit 2681aed, on the kit's models. ``run_case2.sh`` and ``run_case3.sh`` take st_conventional from build/cdl (``make netlist``), and ``run_case2.sh`` also runs the netlist of ``signoff extract`` where build/extracted holds it. The cases and their state are listed in the next table.
+A second reading of the plan raised four cases, each checked with the shortest simulation that shows it. The runs are ``benches/review/run_case1.sh``, ``run_case2.sh`` and ``run_case3.sh`` at commit 39c20d7, on the kit's models. ``run_case2.sh`` and ``run_case3.sh`` take st_conventional from build/cdl (``make netlist``), and ``run_case2.sh`` also runs the netlist of ``signoff extract`` where build/extracted holds it. The cases and their state are listed in the next table.
 
 .. list-table::
    :header-rows: 1
