@@ -31,6 +31,23 @@ The measurements in the next table were taken on a clean clone at commit ce80e73
 
 About 5 s of the draw step is spent reading the kit's IO GDS for the template's edge bands. The kit's DRC takes most of the sign-off time and runs on several threads.
 
+The whole of ``.ci/run`` on a clean clone at commit e90c575, with an empty HOME, took 61 s on the same machine. Its steps are listed in the next table, as the script prints them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15
+
+   * - Step
+     - Wall (8 cores)
+   * - setup (Python package and test runner)
+     - 11 s
+   * - tests (103 cases)
+     - 20 s
+   * - cells (draw, extract and write views of st_conventional)
+     - 12 s
+   * - signoff run signoff/receivers.toml
+     - 18 s
+
 3. Projection for the first release
 ===================================
 
