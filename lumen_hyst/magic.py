@@ -14,7 +14,6 @@ from lumen_hyst.kit import KitError, tech_dir
 
 MAGIC = "magic"
 RC_FILE = "ihp-sg13g2.magicrc"
-SAFETY_SECONDS = 3600
 
 ERROR_LINE = re.compile(r"^\s*(Error\b|ERROR\b|Error parsing)|Cannot open|couldn't be read")
 
@@ -114,13 +113,8 @@ def extract(gds_path, cell, out_spice=None, run_dir=None):
     # Batch run
     command = [MAGIC, "-dnull", "-noconsole", "-rcfile", str(rc_file), script.name]
     with log.open("w") as stream:
-        try:
-            result = subprocess.run(command, cwd=run_dir, stdin=subprocess.DEVNULL,
-                                    stdout=stream, stderr=subprocess.STDOUT,
-                                    timeout=SAFETY_SECONDS)
-        except subprocess.TimeoutExpired:
-            raise MagicError(f"{cell}: Magic still running after {SAFETY_SECONDS} s, "
-                             f"killed; see {log}") from None
+        result = subprocess.run(command, cwd=run_dir, stdin=subprocess.DEVNULL,
+                                stdout=stream, stderr=subprocess.STDOUT)
 
     # Verdict
     errors = [line.strip() for line in log.read_text(errors="replace").splitlines()

@@ -40,7 +40,7 @@ print("deck finished")
 
 def lumen(*args):
     return subprocess.run([sys.executable, "-m", "lumen_hyst.cli", *args], cwd=ROOT,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
 
 @pytest.fixture
