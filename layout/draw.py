@@ -2,7 +2,6 @@
 # draw.py    Shared drawing helpers for the pad-ring cells
 # =============================================================================
 
-import math
 import sys
 from pathlib import Path
 
@@ -287,7 +286,7 @@ class Canvas:
     def tie(self, band, side):
         """Join a band's Metal1 to the Metal3 rail of its net."""
         t = self.template
-        stub, width = t.stub, t.width
+        width = t.width
         metal = band.span("Metal1")
         mid = (metal[0] + metal[1]) / 2
         rails = t.rails_of(band.net, "Metal3")

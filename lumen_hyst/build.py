@@ -7,7 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
-from pathlib import Path
+from functools import lru_cache
 
 from . import BUILD, ROOT
 from . import lef as lef_writer
@@ -111,11 +111,17 @@ def step_extract(cell, gds_path):
         raise BuildError(cell, "extract", str(error)) from None
 
 
+@lru_cache(maxsize=1)
+def template():
+    # Reading the kit's IO GDS takes seconds, so one load serves every cell
+    return lef_writer.layout_template().load()
+
+
 def step_lef(cell, gds_path):
     out = BUILD / "lef" / f"{cell}.lef"
     try:
-        lef_writer.write_lef(gds_path, cell, lef_writer.layout_template().load(), out)
-    except (lef_writer.LefError, OSError) as error:
+        lef_writer.write_lef(gds_path, cell, template(), out)
+    except (lef_writer.LefError, lef_writer.layout_template().TemplateError, OSError) as error:
         raise BuildError(cell, "lef", str(error)) from None
     return out
 
