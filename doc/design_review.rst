@@ -60,7 +60,7 @@ The plan was reviewed before any cell was drawn, and each finding was given a fi
      - The kit's receiver and out_core drive a 1.2 V output that never crosses half of iovdd, so the extractor reports no crossing and ``compare`` fails on its first run.
      - medium
      - Each measured output has a stated reference supply, and crossings and margins refer to it.
-     - Not covered yet. The threshold extractor and its test on a 1.2 V output come with st_conventional's bench.
+     - The threshold extractor (lumen_hyst/thresholds.py) takes the output's reference supply as a column of its own, apart from the top of the input sweep. In tests/test_thresholds.py, ``test_core_output_refers_to_its_own_supply`` finds both thresholds of a 1.2 V output on a 0 to 3.3 V sweep, and ``test_core_output_against_the_input_rail_never_crosses`` shows that the same sweep referred to 3.3 V is refused with no crossing. The compare run with the kit row is not built yet.
    * - R10
      - The circuit area in the figure of merit included the template's guard bands, so every receiver had the same area.
      - medium
@@ -96,7 +96,7 @@ A second reading of the plan raised four cases, each checked with the shortest s
    * - C3
      - A 10 uA load drawn from Y in both states pulls a low output below ground, so the pull-down resistance adds to the swing instead of taking from it.
      - Holds. At ss, 3.0 V, 125 C st_conventional's swing is 0.9966 with the one-way load and 0.9892 with a load that opposes each state. A pull-down of 4.7 kohm (M1 and M2 narrowed to 1 um) reads 1.008 one way and 0.977 opposing, a pass that should be a miss.
-     - The swing bench is not built yet. Its pending row states the load: 10 uA drawn out of Y when Y is high and driven into Y when Y is low. A swing above 1.0 is an error of the bench.
+     - Covered for st_conventional. benches/st_conventional.sp draws 10 uA out of Y when Y is high and drives 10 uA into Y when Y is low, and the post script refuses a swing above 1.0 as an error of the bench (tests/test_benches.py, ``test_swing_just_above_one_fails`` and ``test_swing_with_an_output_below_ground_fails``). The swing agrees with a hand calculation from the on-resistance of single devices at 10 uA (tests/test_bench_agreement.py).
    * - C4
      - lv_stress is taken at the fastest transition of out_core's Liberty, whose index starts at the fastest edge the stress row allows, so the limit sets its own stimulus, and a receiver with a faster output edge is not covered.
      - Not simulated, because out_core is not drawn.

@@ -90,6 +90,27 @@ def check_cdl(cell, cdl_text, sch_text):
         )
 
 
+# Simulation netlist
+
+TAP_MODELS = ("ntap1", "ptap1")
+
+
+def simulation_netlist(cdl_text):
+    """CDL as ngspice reads it: kit MOS are subcircuits and taps are wires."""
+    lines = []
+    for line in cdl_text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", ".", "+")):
+            lines.append(line)
+        elif fields[0][0] in "Mm":
+            lines.append("X" + line.lstrip())
+        elif fields[0][0] in "Rr" and len(fields) > 3 and fields[3] in TAP_MODELS:
+            lines.append(f"{fields[0]} {fields[1]} {fields[2]} 1m")
+        else:
+            raise NetlistError(f"no simulation form for device line '{line.strip()}'")
+    return "\n".join(lines) + "\n"
+
+
 # One cell
 
 def xschem_env():

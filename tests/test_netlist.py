@@ -8,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from lumen_hyst import ROOT
-from lumen_hyst.netlist import NetlistError, error_lines, netlist_all, netlist_cell
+from lumen_hyst.netlist import (NetlistError, error_lines, netlist_all, netlist_cell,
+                                simulation_netlist)
 
 SCHEM = ROOT / "schem"
 CASES = Path(__file__).parent / "cases"
@@ -69,6 +70,21 @@ def test_taps_with_exact_area_and_perimeter(conventional_cdl):
         assert (tie_net, well_net, model_name) == (tie, well, model)
         assert float(area.removeprefix("A=")) == pytest.approx(width * length, rel=1e-9)
         assert float(perimeter.removeprefix("P=")) == pytest.approx(2 * (width + length), rel=1e-9)
+
+
+# Simulation netlist
+
+def test_simulation_netlist_calls_kit_mos_and_ties_taps(conventional_cdl):
+    lines = simulation_netlist(conventional_cdl).splitlines()
+    assert "XMM3 iovdd Y xn sub! sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1" in lines
+    assert "RR5 vss sub! 1m" in lines
+    assert not [line for line in lines if line.startswith(("MM", "RR")) and "tap1" in line]
+    assert lines[-1] == ".ends"
+
+
+def test_simulation_netlist_refuses_other_devices():
+    with pytest.raises(NetlistError, match="no simulation form for device line 'RR1 a b rppd"):
+        simulation_netlist(".subckt cell a b\nRR1 a b rppd w=0.5u l=2u\n.ends\n")
 
 
 # Failures

@@ -1,0 +1,107 @@
+# =============================================================================
+# benches.py    Figures of a receiver spec bench from its data
+# =============================================================================
+#
+# Runs as the post script of benches/CELL.sp. The deck leaves its sweeps and
+# operating points in the run folder, and this prints the figures that
+# signoff judges, as "name = value".
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from .thresholds import SENSES, ThresholdError, from_files
+
+DC_FILES = ("dc_up.txt", "dc_down.txt")
+RAMP_FILE = "ramp.txt"
+LEVELS_FILE = "levels.txt"
+
+# Operating points the deck writes, one "name value" a line
+LEVELS = ("supply", "voh", "vol", "iq_low", "iq_high")
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_levels(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: operating points not found")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(rf"\s*([a-z_]+)\s+({NUMBER})\s*", line)
+        if not match or match.group(1) not in LEVELS:
+            raise BenchError(f"{path}:{number}: unparsed line '{line.strip()}'")
+        if match.group(1) in values:
+            raise BenchError(f"{path}:{number}: {match.group(1)} given twice")
+        values[match.group(1)] = float(match.group(2))
+    missing = [name for name in LEVELS if name not in values]
+    if missing:
+        raise BenchError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def swing(voh, vol, supply):
+    """(VOH - VOL) / supply with the 10 uA load opposing each state."""
+    if supply <= 0:
+        raise BenchError(f"reference supply of {supply:g} V")
+    value = (voh - vol) / supply
+    # An opposing load can only lower the swing, so more than the rail is a fault of the bench
+    if value > 1.0:
+        raise BenchError(f"swing of {value:.6f} is above 1.0: the load does not oppose the output "
+                         f"(VOH {voh:.6f} V, VOL {vol:.6f} V, supply {supply:.6f} V)")
+    return value
+
+
+def quiescent(levels):
+    return max(levels["iq_low"], levels["iq_high"])
+
+
+def receiver_figures(run_dir, supply, rail, sense):
+    run_dir = Path(run_dir)
+    dc = from_files([run_dir / name for name in DC_FILES], "v(a)", "v(y)", supply, rail, sense)
+    ramp = from_files([run_dir / RAMP_FILE], "v(a)", "v(y)", supply, rail, sense)
+    levels = read_levels(run_dir / LEVELS_FILE)
+
+    figures = dc.figures()
+    figures["dvh_ramp"] = ramp.dvh
+    figures["ramp_gap"] = abs(ramp.dvh - dc.dvh)
+    figures["swing"] = swing(levels["voh"], levels["vol"], levels["supply"])
+    figures["iq"] = quiescent(levels)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m lumen_hyst.benches",
+        description="Figures of a receiver bench from the data its deck wrote")
+    parser.add_argument("--dir", type=Path, default=None,
+                        help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--supply", default="v(iovdd)", help="column of the output's reference supply")
+    parser.add_argument("--rail", default=None, help="column of the input's top rail")
+    parser.add_argument("--sense", choices=SENSES, required=True)
+    args = parser.parse_args(argv)
+
+    run_dir = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        print("benches: no run folder: give --dir or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = receiver_figures(run_dir, args.supply, args.rail, args.sense)
+    except (BenchError, ThresholdError) as error:
+        print(f"benches: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -41,6 +41,21 @@ Every cell is 180 um tall on sg13g2_ioSite and one receiver width wide, so that 
 
 The kit's pad cells tap the one p-substrate from both iovss and vss, so the two grounds are a single net wherever both bands are drawn. The schematics join them as the kit's own netlists do, through ptap1 devices to the substrate net sub!.
 
-## 4. Checks left to other levels
+## 4. Spec benches
+
+Each receiver has one spec bench, benches/CELL.sp, a plain ngspice deck that `signoff run` simulates on the netlist of `signoff extract` at both CI corners and at -40, 27 and 125 C. The deck supplies iovdd from the corner's vdd and vdd from vcore, loads Y with 100 fF and writes its sweeps and operating points into its run folder. Its post script, `python3 -m lumen_hyst.benches`, computes the figures in the next table from those files.
+
+| Figure | Measurement |
+|---|---|
+| vhl, vlh, dvh, vho | DC sweep of A in 1 mV steps from 0 to vdd and back |
+| dvh_ramp, ramp_gap | triangle on A, 100 us each edge, against the DC sweep |
+| swing | (VOH - VOL)/vdd with A at each rail and 10 uA opposing each state |
+| iq | the larger supply current with A at either rail, without the 10 uA load |
+
+The thresholds come from lumen_hyst/thresholds.py, which names them by the direction of the input, so V_HL is taken on the rising input for inverting and non-inverting cells alike. Each crossing is referred to half of the output's reference supply, which is passed to the extractor apart from the top of the input sweep. A sweep that misses a rail by more than 0.1 mV, an output that crosses twice or never, and a line that does not parse are errors. A swing above 1.0 means that the load does not oppose the output and is an error of the bench.
+
+The quiescent current at 27 C and below is a few pA, where the 1 mOhm tie between iovss and vss in the extracted netlist limits the numerical accuracy. On the schematic netlist at tt and 27 C, that tie moved the current with A high from 2.12 to 2.69 pA. The figure is reported for comparison and gates nothing.
+
+## 5. Checks left to other levels
 
 The interactive build runs the kit's DRC without its density rules, as `signoff run` does for cells. A lone 20 by 180 um cell cannot meet the minimum metal and active densities (M1.j, M2.j, M3.k, M4.k, M5.k, TM1.d, AFil.g, GFil.g fail on st_conventional), which are met by the fill of the assembled ring and core. Antenna rules are not run, as in `signoff run`.
