@@ -29,9 +29,28 @@ The measurements in the next table were taken on a clean clone at commit ce80e73
      - 0.69 min
      - 19 s
 
+The spec bench and the extractor fault were measured at commit c4e065a in the same way, with ``signoff run signoff/receivers.toml --only spec`` (six runs of benches/st_conventional.sp with its post script, and the extraction they need) and ``--only faults``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Item, per unit
+     - Target
+     - CPU
+     - Wall (8 cores)
+   * - Spec bench run, one corner and temperature
+     - 5 s
+     - 3.2 s
+     - 1.0 s
+   * - Fault copy that runs a unit test only (thresholds_edges_swapped)
+     - 3 min
+     - 0.06 min
+     - 3.4 s
+
 About 5 s of the draw step is spent reading the kit's IO GDS for the template's edge bands. The kit's DRC takes most of the sign-off time and runs on several threads.
 
-The whole of ``.ci/run`` on a clean clone at commit e90c575, with an empty HOME, took 61 s on the same machine. Its steps are listed in the next table, as the script prints them.
+The whole of ``.ci/run`` on a clean clone at commit c4e065a, with an empty HOME, took 64 s on the same machine. Its steps are listed in the next table, as the script prints them.
 
 .. list-table::
    :header-rows: 1
@@ -40,13 +59,13 @@ The whole of ``.ci/run`` on a clean clone at commit e90c575, with an empty HOME,
    * - Step
      - Wall (8 cores)
    * - setup (Python package and test runner)
-     - 11 s
-   * - tests (103 cases)
-     - 20 s
-   * - cells (draw, extract and write views of st_conventional)
      - 12 s
-   * - signoff run signoff/receivers.toml
-     - 18 s
+   * - tests (157 cases)
+     - 22 s
+   * - cells (draw, extract and write views of st_conventional)
+     - 10 s
+   * - signoff run signoff/receivers.toml, with six bench runs and one fault copy
+     - 19 s
 
 3. Projection for the first release
 ===================================
@@ -75,19 +94,23 @@ The next table projects the first release from the counts of the plan. Items tha
      - 32.0
    * - Spec bench run
      - 8 cells times 2 corners times 3 temperatures
-     - 5 s (target)
-     - 4.0
+     - 3.2 s (measured)
+     - 2.6
    * - Logic and arc re-simulation by signoff
      - 8 cells times 2 corners
      - 1 min (target)
      - 16.0
-   * - Fault copies
-     - 3
+   * - Fault copies that redraw and simulate
+     - 2
      - 3 min (target)
-     - 9.0
+     - 6.0
+   * - Fault copy that runs a unit test
+     - 1
+     - 0.06 min (measured)
+     - 0.1
    * - Total
      -
      -
-     - 70.6
+     - 66.3
 
-With the margin of one third the total is 94 core-min, or 47 min on two cores, against 117 core-min in the plan. Liberty remains the largest item and the first place to trim. The ring segment is costed at one cell's sign-off, which its size will exceed, so it is measured when it is assembled.
+With the margin of one third the total is 88 core-min, or 44 min on two cores, against 117 core-min in the plan. Liberty remains the largest item and the first place to trim. The ring segment is costed at one cell's sign-off, which its size will exceed, so it is measured when it is assembled.

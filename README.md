@@ -56,6 +56,21 @@ The thresholds come from lumen_hyst/thresholds.py, which names them by the direc
 
 The quiescent current at 27 C and below is a few pA, where the 1 mOhm tie between iovss and vss in the extracted netlist limits the numerical accuracy. On the schematic netlist at tt and 27 C, that tie moved the current with A high from 2.12 to 2.69 pA. The figure is reported for comparison and gates nothing.
 
+The figures of st_conventional after extraction are listed in the next table. They come from `.ci/run` on a clean clone at commit c4e065a, as the post script printed them in build/signoff/receivers/spec. Every locked row is met with margin, and the least input margin is V_LH at the slow corner and -40 C, 0.199 V above the 0.8 V input-low level.
+
+| Corner | Temp (C) | V_HL (V) | V_LH (V) | ΔV_H (V) | V_HO (V) | Ramp gap (mV) | Swing | iq |
+|---|---|---|---|---|---|---|---|---|
+| typ, 3.3 V | -40 | 1.612 | 1.089 | 0.524 | 1.350 | 0.6 | 0.9948 | 0.07 pA |
+| typ, 3.3 V | 27 | 1.644 | 1.113 | 0.532 | 1.378 | 2.3 | 0.9938 | 1.2 pA |
+| typ, 3.3 V | 125 | 1.683 | 1.149 | 0.535 | 1.416 | 0.5 | 0.9923 | 518 pA |
+| slow, 3.0 V | -40 | 1.519 | 0.999 | 0.521 | 1.259 | 1.1 | 0.9926 | 0.01 pA |
+| slow, 3.0 V | 27 | 1.543 | 1.016 | 0.528 | 1.279 | 2.2 | 0.9913 | 0.18 pA |
+| slow, 3.0 V | 125 | 1.571 | 1.047 | 0.525 | 1.309 | 2.5 | 0.9892 | 290 pA |
+
+The project adds its own hysteresis floor to each receiver, above the specification's 0.25 V, so that a weakened feedback path cannot pass. For st_conventional the floor is 0.45 V. `benches/review/run_case4.sh` at commit c4e065a, on the schematic at tt, 3.3 V and 27 C, gives 0.532 V for the cell as drawn, 0.312 V without the feedback NMOS M3, 0.415 V with M3 at half width, 0.186 V without the feedback PMOS M6 and 0.393 V with M6 at half width. Over all five process corners at 3.0 and 3.6 V the drawn cell keeps at least 0.479 V (doc/design_review.rst, case C2).
+
+The figures that signoff takes from the post script are checked against a second measurement in tests/test_bench_agreement.py, on the schematic at ss, 3.0 V and 125 C. At commit c4e065a the DC thresholds lay within 1.0 mV of those that ngspice's own measure finds on the 100 us ramp, the swing shortfall from 1.0 within 0.2 % of a hand calculation from the on-resistance of single devices at 10 uA, and the quiescent current with A low within 0.4 % of the summed off currents of M1 and M6. The test allows 5 mV and 5 %, well inside a swapped edge (0.52 V) or a factor of 2.
+
 ## 5. Checks left to other levels
 
 The interactive build runs the kit's DRC without its density rules, as `signoff run` does for cells. A lone 20 by 180 um cell cannot meet the minimum metal and active densities (M1.j, M2.j, M3.k, M4.k, M5.k, TM1.d, AFil.g, GFil.g fail on st_conventional), which are met by the fill of the assembled ring and core. Antenna rules are not run, as in `signoff run`.
