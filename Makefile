@@ -7,9 +7,9 @@ SETUP   := build/.setup
 LUMEN   := python3 -m lumen_hyst.cli
 SIGNOFF := signoff run signoff/receivers.toml
 
-.PHONY: all setup netlist cells ci-cells views signoff test clean
+.PHONY: all setup netlist cells ci-cells characterise views signoff test clean
 
-all: cells signoff
+all: cells characterise signoff
 
 setup: $(SETUP)
 
@@ -28,9 +28,17 @@ cells: $(SETUP)
 ci-cells: $(SETUP)
 	$(LUMEN) build --views-only $(CELLS)
 
+# Liberty and Verilog from the netlists that signoff extracts from the layouts
+characterise: $(SETUP)
+	signoff extract signoff/receivers.toml
+	$(LUMEN) characterise
+
 views:
-	mkdir -p lef
+	mkdir -p lef verilog
 	cp build/lef/*.lef lef/
+	rm -rf lib
+	cp -r build/lib lib
+	cp build/verilog/*.v verilog/
 
 signoff: $(SETUP)
 	$(SIGNOFF)

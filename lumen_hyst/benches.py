@@ -12,7 +12,8 @@ import re
 import sys
 from pathlib import Path
 
-from .thresholds import SENSES, ThresholdError, from_files
+from .cells import CellError, cell
+from .thresholds import ThresholdError, from_files
 
 DC_FILES = ("dc_up.txt", "dc_down.txt")
 RAMP_FILE = "ramp.txt"
@@ -86,7 +87,7 @@ def main(argv=None):
                         help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--supply", default="v(iovdd)", help="column of the output's reference supply")
     parser.add_argument("--rail", default=None, help="column of the input's top rail")
-    parser.add_argument("--sense", choices=SENSES, required=True)
+    parser.add_argument("cell", help="cell on the bench, whose sense the thresholds must show")
     args = parser.parse_args(argv)
 
     run_dir = args.dir or os.environ.get("SIGNOFF_DIR")
@@ -94,8 +95,8 @@ def main(argv=None):
         print("benches: no run folder: give --dir or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        figures = receiver_figures(run_dir, args.supply, args.rail, args.sense)
-    except (BenchError, ThresholdError) as error:
+        figures = receiver_figures(run_dir, args.supply, args.rail, cell(args.cell).sense)
+    except (BenchError, CellError, ThresholdError) as error:
         print(f"benches: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -7,6 +7,7 @@ import sys
 COMMANDS = {
     "netlist": "lumen_hyst.netlist",
     "build": "lumen_hyst.build",
+    "characterise": "lumen_hyst.characterise",
 }
 
 

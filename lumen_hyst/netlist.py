@@ -96,18 +96,61 @@ TAP_MODELS = ("ntap1", "ptap1")
 
 
 def simulation_netlist(cdl_text):
-    """CDL as ngspice reads it: kit MOS are subcircuits and taps are wires."""
-    lines = []
+    """CDL as ngspice reads it: kit MOS are subcircuits and taps are wires.
+
+    The nets that taps join are merged into one port. Two ports joined by taps
+    keep a 1 mOhm tie, as in signoff's extraction. A tie to an inner net would
+    leave a time constant of about 1e-17 s on the junction capacitance there,
+    and ngspice stalls on it at input breakpoints.
+    """
+    ports = []
+    joins = {}
+
+    def root(net):
+        while joins.get(net, net) != net:
+            net = joins[net]
+        return net
+
+    kept = []
     for line in cdl_text.splitlines():
         fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            ports = fields[2:]
         if not fields or fields[0].startswith(("*", ".", "+")):
-            lines.append(line)
+            kept.append(("line", line))
         elif fields[0][0] in "Mm":
-            lines.append("X" + line.lstrip())
+            kept.append(("mos", "X" + line.lstrip()))
         elif fields[0][0] in "Rr" and len(fields) > 3 and fields[3] in TAP_MODELS:
-            lines.append(f"{fields[0]} {fields[1]} {fields[2]} 1m")
+            first, second = root(fields[1]), root(fields[2])
+            if first != second:
+                # a port stays the name of its group
+                if second in ports and first not in ports:
+                    first, second = second, first
+                joins[second] = first
         else:
             raise NetlistError(f"no simulation form for device line '{line.strip()}'")
+
+    groups = {}
+    for net in list(joins):
+        groups.setdefault(root(net), set()).add(net)
+    names = {}
+    ties = []
+    for head, members in groups.items():
+        members.add(head)
+        joined_ports = [port for port in ports if port in members]
+        keep = joined_ports[0] if joined_ports else head
+        for net in members:
+            names[net] = keep
+        ties += [(keep, port) for port in joined_ports[1:]]
+
+    lines = []
+    for kind, line in kept:
+        if kind == "mos":
+            fields = line.split()
+            line = " ".join([fields[0]] + [names.get(net, net) for net in fields[1:5]] + fields[5:])
+        elif line.strip().lower().startswith(".ends"):
+            lines += [f"Rtie{index} {first} {second} 1m" for index, (first, second) in enumerate(ties, 1)]
+        lines.append(line)
     return "\n".join(lines) + "\n"
 
 

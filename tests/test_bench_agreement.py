@@ -7,48 +7,20 @@
 # well above round-off, and its figures are compared with ngspice's own
 # measure on a ramp and with hand calculations from single devices.
 
-import re
-import subprocess
-
 import pytest
 
 from lumen_hyst import ROOT
 from lumen_hyst.benches import read_levels, receiver_figures
-from lumen_hyst.kit import tech_dir
-from lumen_hyst.netlist import netlist_cell, simulation_netlist
 
-CELL = "st_conventional"
-CASES = ROOT / "tests" / "cases"
+from simulate import CASES, CELL, printed, run_deck, schematic_folder
+
 VDD = 3.0
 HEADER = [".lib cornerMOShv.lib mos_ss", ".temp 125", f".param vdd={VDD} vcore=1.08"]
 
 
-def run_deck(run_dir, deck_path, params=()):
-    """A deck with the corner's models and parameters put after its title line."""
-    title, *body = deck_path.read_text().splitlines()
-    lines = [title, *HEADER, *params, f".include {CELL}.spice", *body]
-    (run_dir / deck_path.name).write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, capture_output=True,
-                            text=True, stdin=subprocess.DEVNULL)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0 and not re.search(r"^Error|failed", output, re.M), output
-    return output
-
-
-def printed(output, name):
-    match = re.search(rf"^{name}\s*=\s*(\S+)", output, re.M)
-    assert match, f"{name} not printed:\n{output}"
-    return float(match.group(1))
-
-
 @pytest.fixture(scope="module")
 def run_dir(tmp_path_factory):
-    run_dir = tmp_path_factory.mktemp("agreement")
-    spiceinit = (tech_dir("ngspice") / ".spiceinit").read_text()
-    (run_dir / ".spiceinit").write_text(spiceinit.replace("$PDK/", "ihp-sg13g2/"))
-    cdl = netlist_cell(ROOT / "schem" / f"{CELL}.sch", run_dir / "cdl")
-    (run_dir / f"{CELL}.spice").write_text(simulation_netlist(cdl.read_text()))
-    return run_dir
+    return schematic_folder(tmp_path_factory.mktemp("agreement"))
 
 
 @pytest.fixture(scope="module")
@@ -57,7 +29,7 @@ def bench(run_dir):
     bench_dir.mkdir()
     (bench_dir / ".spiceinit").write_text((run_dir / ".spiceinit").read_text())
     (bench_dir / f"{CELL}.spice").write_text((run_dir / f"{CELL}.spice").read_text())
-    run_deck(bench_dir, ROOT / "benches" / f"{CELL}.sp")
+    run_deck(bench_dir, ROOT / "benches" / f"{CELL}.sp", HEADER)
     figures = receiver_figures(bench_dir, "v(iovdd)", None, "inverting")
     return figures, read_levels(bench_dir / "levels.txt")
 
@@ -74,13 +46,13 @@ def devices(run_dir):
     assert sizes["MM1"] == sizes["MM2"] and sizes["MM4"] == sizes["MM5"]
     assert sizes["MM1"]["l"] == sizes["MM4"]["l"]
     params = [f".param wn={sizes['MM1']['w']} wp={sizes['MM4']['w']} l={sizes['MM1']['l']}"]
-    output = run_deck(run_dir, CASES / f"{CELL}_hand.sp", params)
+    output = run_deck(run_dir, CASES / f"{CELL}_hand.sp", HEADER + params)
     return {name: printed(output, name) for name in ("vds_n", "vds_p", "ioff")}
 
 
 def test_dc_thresholds_agree_with_the_measured_ramp(run_dir, bench):
     figures, _ = bench
-    output = run_deck(run_dir, CASES / f"{CELL}_ramp_measure.sp")
+    output = run_deck(run_dir, CASES / f"{CELL}_ramp_measure.sp", HEADER)
     # The 100 us ramp lags the DC sweep by a few millivolts; an edge taken from the
     # wrong direction would be off by the whole hysteresis, about 0.5 V.
     assert figures["vhl"] == pytest.approx(printed(output, "vhl_measured"), abs=0.005)

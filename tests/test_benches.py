@@ -116,25 +116,30 @@ def test_missing_ramp_fails(tmp_path):
 
 
 def test_command_prints_every_figure(tmp_path, capsys):
-    assert benches.main(["--dir", str(run_folder(tmp_path)), "--sense", "inverting"]) == 0
+    assert benches.main(["--dir", str(run_folder(tmp_path)), "st_conventional"]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
     assert names == ["vhl", "vlh", "dvh", "vho", "dvh_ramp", "ramp_gap", "swing", "iq"]
 
 
 def test_command_reads_the_signoff_folder(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path)))
-    assert benches.main(["--sense", "inverting"]) == 0
+    assert benches.main(["st_conventional"]) == 0
     assert "swing = " in capsys.readouterr().out
 
 
 def test_command_without_folder_fails(capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert benches.main(["--sense", "inverting"]) == 2
+    assert benches.main(["st_conventional"]) == 2
     assert "no run folder" in capsys.readouterr().err
+
+
+def test_command_refuses_an_unknown_cell(tmp_path, capsys):
+    assert benches.main(["--dir", str(run_folder(tmp_path)), "st_absent"]) == 1
+    assert "unknown cell 'st_absent'" in capsys.readouterr().err
 
 
 def test_command_fails_on_a_bench_error(tmp_path, capsys):
     run_folder(tmp_path, levels=LEVELS.replace("vol 0.015", "vol -0.05"))
-    assert benches.main(["--dir", str(tmp_path), "--sense", "inverting"]) == 1
+    assert benches.main(["--dir", str(tmp_path), "st_conventional"]) == 1
     err = capsys.readouterr()
     assert "above 1.0" in err.err and err.out == ""

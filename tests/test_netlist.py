@@ -74,12 +74,20 @@ def test_taps_with_exact_area_and_perimeter(conventional_cdl):
 
 # Simulation netlist
 
-def test_simulation_netlist_calls_kit_mos_and_ties_taps(conventional_cdl):
+def test_simulation_netlist_calls_kit_mos_and_merges_taps(conventional_cdl):
     lines = simulation_netlist(conventional_cdl).splitlines()
-    assert "XMM3 iovdd Y xn sub! sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1" in lines
-    assert "RR5 vss sub! 1m" in lines
-    assert not [line for line in lines if line.startswith(("MM", "RR")) and "tap1" in line]
-    assert lines[-1] == ".ends"
+    assert "XMM3 iovdd Y xn iovss sg13_hv_nmos w=1.2u l=0.45u ng=1 m=1" in lines
+    assert "XMM6 iovss Y xp iovdd sg13_hv_pmos w=8u l=0.45u ng=1 m=1" in lines
+    assert not [line for line in lines if "sub!" in line or " well " in line or "tap1" in line]
+    assert lines[-2:] == ["Rtie1 iovss vss 1m", ".ends"]
+
+
+def test_simulation_netlist_keeps_an_inner_net_that_no_tap_joins():
+    cdl = (".subckt cell A Y vdd vss\nMM1 Y A vss body sg13_hv_nmos w=1u l=0.45u\n"
+           "RR1 vdd well ntap1 A=1e-12 P=4e-06\n.ends\n")
+    lines = simulation_netlist(cdl).splitlines()
+    assert "XMM1 Y A vss body sg13_hv_nmos w=1u l=0.45u" in lines
+    assert not [line for line in lines if line.startswith("R")]
 
 
 def test_simulation_netlist_refuses_other_devices():

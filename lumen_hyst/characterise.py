@@ -1,0 +1,436 @@
+# =============================================================================
+# characterise.py    Liberty and Verilog views from extracted netlists
+# =============================================================================
+
+import argparse
+import math
+import os
+import queue
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import BUILD, ROOT
+from . import config as signoff_config
+from . import liberty
+from .cells import CellError, cell as cell_info
+from .kit import KitError, tech_dir
+from .waveform import WaveformError, delay, integral, read_raw, transition, vector
+
+CONFIG = ROOT / "signoff" / "receivers.toml"
+EXTRACTED = BUILD / "extracted"
+RUNS = BUILD / "characterise"
+
+# Base grid, 5 by 5 and evenly spaced in log, in ns and pF
+BASE_SLEWS = (0.1, 0.562, 3.16, 17.8, 100.0)
+BASE_LOADS = (0.005, 0.0158, 0.05, 0.158, 0.5)
+MAX_POINTS = 7
+
+# A point this far off the straight line through its neighbours, as a share of the
+# largest of the three, marks a bend
+BEND = 0.02
+
+# Slew thresholds of the library, and the full ramp that gives a 10 to 90 % transition
+SLEW_LOW, SLEW_HIGH = 0.1, 0.9
+RAMP_PER_SLEW = 1 / (SLEW_HIGH - SLEW_LOW)
+
+# An output must end each edge within this share of its rail
+SETTLED = 0.01
+
+DIODES = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(eq=False)
+class Job:
+    """One cell at one corner."""
+    cell: object
+    entry: object
+    corner: object
+    netlist: Path
+    slews: list = field(default_factory=lambda: list(BASE_SLEWS))
+    loads: list = field(default_factory=lambda: list(BASE_LOADS))
+    points: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
+
+    @property
+    def label(self):
+        return f"{self.cell.name} {self.corner.name}"
+
+    def supplies(self):
+        names = self.corner.names()
+        return {port: signoff_config.evaluate(value, names) for port, value in self.entry.bias.items()}
+
+    def levels(self):
+        names = self.corner.names()
+        low, high = self.entry.levels.get(self.cell.input, [0, "vdd"])
+        return signoff_config.evaluate(low, names), signoff_config.evaluate(high, names)
+
+    def output_supply(self):
+        return self.supplies()[self.cell.power]
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def model_lines(corner):
+    models = tech_dir("ngspice") / "models"
+    process = corner.process
+    return [
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+        f".lib {models / 'cornerRES.lib'} res_typ",
+        f".lib {models / 'cornerCAP.lib'} cap_typ",
+        f".lib {models / 'cornerDIO.lib'} {DIODES[process]}",
+    ]
+
+
+def supply_lines(job):
+    return [f"V{port} {port} 0 {value!r}" for port, value in job.supplies().items()
+            if port in job.entry.ports]
+
+
+def instance_line(job):
+    return f"Xdut {' '.join(job.entry.ports)} {job.cell.name}"
+
+
+def supply_probes(job):
+    return " ".join(f"i(V{port})" for port in job.supplies() if port in job.entry.ports)
+
+
+def edge_times(slew):
+    """Start of the rising and falling input ramps, end of the run and print step, in ns.
+
+    The run ends on a whole number of steps: ngspice can stall on a last step
+    that is a sliver of the others.
+    """
+    ramp = slew * RAMP_PER_SLEW
+    step = min(ramp, 10.0) / 50
+    settle = 2 * ramp + 20.0
+    rise = 1.0
+    fall = rise + ramp + settle
+    stop = step * math.ceil((fall + ramp + settle) / step)
+    return rise, fall, stop, step
+
+
+def transient_deck(job, slew, loads, names):
+    low, high = job.levels()
+    ramp = slew * RAMP_PER_SLEW
+    rise, fall, stop, step = edge_times(slew)
+    pwl = (f"0 {low!r} {rise:.9g}n {low!r} {rise + ramp:.9g}n {high!r} "
+           f"{fall:.9g}n {high!r} {fall + ramp:.9g}n {low!r}")
+    lines = [
+        f"* {job.cell.name} at {job.corner.name}, input transition {slew} ns",
+        *model_lines(job.corner),
+        f".temp {job.corner.temp}",
+        # trtol below its default of 7 keeps fast output edges within 0.5 % of a fine fixed step
+        ".options reltol=1e-4 trtol=1",
+        f".include {job.netlist}",
+        *supply_lines(job),
+        f"V{job.cell.input} {job.cell.input} 0 pwl({pwl})",
+        instance_line(job),
+        f"Cload {job.cell.output} 0 {loads[0]}p",
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+    ]
+    probes = f"v({job.cell.input}) v({job.cell.output}) i(V{job.cell.input}) {supply_probes(job)}"
+    for load, name in zip(loads, names):
+        lines += [
+            f"alter Cload = {load}p",
+            f"tran {step:.9g}n {stop:.9g}n",
+            f"write {name} {probes}",
+            "destroy all",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_deck(job):
+    low, high = job.levels()
+    lines = [
+        f"* {job.cell.name} at {job.corner.name}, leakage with the input at each level",
+        *model_lines(job.corner),
+        f".temp {job.corner.temp}",
+        ".options reltol=1e-4",
+        f".include {job.netlist}",
+        *supply_lines(job),
+        f"V{job.cell.input} {job.cell.input} 0 {low!r}",
+        instance_line(job),
+        ".control",
+        "set num_threads=1",
+        "set filetype=ascii",
+        "op",
+        f"write low.raw v({job.cell.output}) {supply_probes(job)}",
+        f"alter V{job.cell.input} = {high!r}",
+        "op",
+        f"write high.raw v({job.cell.output}) {supply_probes(job)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Running ngspice, one folder per worker
+# -----------------------------------------------------------------------------
+
+class Workers:
+    def __init__(self, root, count):
+        self.folders = queue.Queue()
+        spiceinit = (tech_dir("ngspice") / ".spiceinit").read_text().replace("$PDK/", "ihp-sg13g2/")
+        for index in range(count):
+            folder = root / f"worker{index}"
+            shutil.rmtree(folder, ignore_errors=True)
+            folder.mkdir(parents=True)
+            (folder / ".spiceinit").write_text(spiceinit)
+            self.folders.put(folder)
+
+    def run(self, deck_text, deck_name, read):
+        folder = self.folders.get()
+        try:
+            for old in folder.glob("*.raw"):
+                old.unlink()
+            deck = folder / deck_name
+            deck.write_text(deck_text)
+            log = folder / f"{deck.stem}.log"
+            with open(log, "w") as out:
+                result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                        stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+            text = log.read_text(errors="replace")
+            errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+            if result.returncode != 0 or errors:
+                shown = "; ".join(errors[:3]) or f"exit code {result.returncode}"
+                raise CharacteriseError(f"{deck_name}: ngspice failed: {shown} (deck and log kept in {folder})")
+            return read(folder)
+        finally:
+            self.folders.put(folder)
+
+
+def worker_count():
+    return max(1, os.cpu_count() or 1)
+
+
+# -----------------------------------------------------------------------------
+# Measurements of one point
+# -----------------------------------------------------------------------------
+
+def measure_point(job, waves, slew, load):
+    """Delays, transitions, energies and input charge of both edges at one point."""
+    times = vector(waves, "time")
+    stimulus = vector(waves, f"v({job.cell.input})")
+    response = vector(waves, f"v({job.cell.output})")
+    low, high = job.levels()
+    swing = high - low
+    supply = job.output_supply()
+    rise, fall, stop, _ = (t * 1e-9 for t in edge_times(slew))
+
+    # both input levels are taken from the input's own swing
+    half_in = low + swing / 2
+    rising_out = not job.cell.inverting
+    result = {}
+    for name, start, end, rising_in in (("in_rise", rise, fall, True), ("in_fall", fall, stop, False)):
+        out_rises = rising_out if rising_in else not rising_out
+        final = response[min(range(len(times)), key=lambda i: abs(times[i] - end))]
+        rail = supply if out_rises else 0.0
+        if abs(final - rail) > SETTLED * supply:
+            raise CharacteriseError(f"{job.label}: output at {final:.4g} V at the end of the "
+                                    f"{name} edge ({slew} ns, {load} pF), not settled at {rail:.4g} V")
+        energy = 0.0
+        for port, volts in job.supplies().items():
+            if port in job.entry.ports and volts:
+                energy -= volts * integral(times, vector(waves, f"i(V{port})"), start, end)
+        state = "low" if rising_in else "high"
+        energy -= job.leakage[state]["total"] * (end - start)
+        if out_rises:
+            energy -= load * 1e-12 * supply ** 2
+        charge = -integral(times, vector(waves, f"i(V{job.cell.input})"), start, end)
+        result[name] = {
+            "delay": delay(times, stimulus, response, (half_in, supply / 2), rising_in,
+                           out_rises, start, end),
+            "transition": transition(times, response, supply, out_rises, start, end),
+            "energy": energy,
+            "capacitance": abs(charge) / swing,
+            "out_rises": out_rises,
+        }
+    return result
+
+
+def read_leakage(job, folder):
+    leakage = {}
+    for state in ("low", "high"):
+        waves = read_raw(folder / f"{state}.raw")
+        powers = {}
+        for port, volts in job.supplies().items():
+            if port in job.entry.ports and volts:
+                powers[port] = -volts * vector(waves, f"i(V{port})")[0]
+        powers["total"] = sum(powers.values())
+        output = vector(waves, f"v({job.cell.output})")[0]
+        powers["output"] = output
+        leakage[state] = powers
+
+    # The output must sit at the rail that the cell's sense gives
+    supply = job.output_supply()
+    high_out = leakage["low"]["output"] if job.cell.inverting else leakage["high"]["output"]
+    low_out = leakage["high"]["output"] if job.cell.inverting else leakage["low"]["output"]
+    if high_out < (1 - SETTLED) * supply or low_out > SETTLED * supply:
+        raise CharacteriseError(f"{job.label}: output {low_out:.3g} V and {high_out:.3g} V at the "
+                                f"two input levels does not fit a {job.cell.sense} cell")
+    return leakage
+
+
+# -----------------------------------------------------------------------------
+# Grid with extra points where a table bends
+# -----------------------------------------------------------------------------
+
+def bend_index(xs, rows):
+    """Interior index where the rows deviate most from straight lines, or None."""
+    worst, where = BEND, None
+    for row in rows:
+        for j in range(1, len(xs) - 1):
+            share = (xs[j] - xs[j - 1]) / (xs[j + 1] - xs[j - 1])
+            line = row[j - 1] + share * (row[j + 1] - row[j - 1])
+            # local scale, so that a row of delays that passes through zero shows no false bend
+            scale = max(abs(row[j - 1]), abs(row[j]), abs(row[j + 1]), 1e-12)
+            deviation = abs(row[j] - line) / scale
+            if deviation > worst:
+                worst, where = deviation, j
+    return where
+
+
+def extra_points(xs, rows):
+    """Geometric midpoints on both sides of the sharpest bend, within MAX_POINTS."""
+    if len(xs) >= MAX_POINTS:
+        return []
+    j = bend_index(xs, rows)
+    if j is None:
+        return []
+    new = [float(f"{math.sqrt(xs[j - 1] * xs[j]):.3g}"), float(f"{math.sqrt(xs[j] * xs[j + 1]):.3g}")]
+    return new[:MAX_POINTS - len(xs)]
+
+
+def table_rows(job, along_slew):
+    """Delay and transition rows along one axis, for every value of the other."""
+    rows = []
+    for edge in ("in_rise", "in_fall"):
+        for figure in ("delay", "transition"):
+            if along_slew:
+                rows += [[job.points[(s, l)][edge][figure] for s in job.slews] for l in job.loads]
+            else:
+                rows += [[job.points[(s, l)][edge][figure] for l in job.loads] for s in job.slews]
+    return rows
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+
+def run_points(workers, pool, jobs, wanted, progress):
+    """Simulate every (slew, loads) pair in wanted[job] and store the points."""
+    futures = []
+    for job in jobs:
+        for slew, loads in wanted[job]:
+            names = [f"load{i}.raw" for i in range(len(loads))]
+            deck = transient_deck(job, slew, loads, names)
+
+            def read(folder, job=job, slew=slew, loads=loads, names=names):
+                return {load: measure_point(job, read_raw(folder / name), slew, load)
+                        for load, name in zip(loads, names)}
+
+            futures.append((job, slew, pool.submit(workers.run, deck, f"{job.cell.name}.sp", read)))
+    for job, slew, future in futures:
+        for load, point in future.result().items():
+            job.points[(slew, load)] = point
+        progress(f"[{job.label}] {slew} ns done")
+
+
+def characterise(jobs, workers, progress=print):
+    with ThreadPoolExecutor(max_workers=worker_count()) as pool:
+        leak = [(job, pool.submit(workers.run, leakage_deck(job), f"{job.cell.name}_leakage.sp",
+                                  lambda folder, job=job: read_leakage(job, folder)))
+                for job in jobs]
+        for job, future in leak:
+            job.leakage = future.result()
+            progress(f"[{job.label}] leakage done")
+
+        run_points(workers, pool, jobs, {job: [(s, job.loads) for s in job.slews] for job in jobs}, progress)
+
+        # extra input transitions, then extra loads at every transition
+        wanted = {}
+        for job in jobs:
+            new = extra_points(job.slews, table_rows(job, along_slew=True))
+            wanted[job] = [(s, job.loads) for s in new]
+            job.slews = sorted(job.slews + new)
+        run_points(workers, pool, jobs, wanted, progress)
+
+        for job in jobs:
+            new = extra_points(job.loads, table_rows(job, along_slew=False))
+            wanted[job] = [(s, new) for s in job.slews] if new else []
+            job.loads = sorted(job.loads + new)
+        run_points(workers, pool, jobs, wanted, progress)
+    return jobs
+
+
+# -----------------------------------------------------------------------------
+# Command
+# -----------------------------------------------------------------------------
+
+def make_jobs(config, cells=None):
+    jobs = []
+    for entry in config.cells:
+        if cells and entry.name not in cells:
+            continue
+        try:
+            info = cell_info(entry.name)
+        except CellError as error:
+            raise CharacteriseError(str(error)) from None
+        netlist = EXTRACTED / f"{entry.name}.spice"
+        if not netlist.is_file():
+            raise CharacteriseError(f"{netlist} not found; run signoff extract {config.path} first")
+        for corner in config.corners:
+            jobs.append(Job(info, entry, corner, netlist))
+    unknown = sorted(set(cells or []) - {entry.name for entry in config.cells})
+    if unknown:
+        raise CharacteriseError(f"cells not in {config.path}: {', '.join(unknown)}")
+    return jobs
+
+
+def library_dir(corner):
+    if len(corner.lib) != 1 or not corner.lib[0].endswith("/*.lib"):
+        raise CharacteriseError(f"corner {corner.name}: lib must be one folder/*.lib, not {corner.lib}")
+    return ROOT / corner.lib[0][:-len("/*.lib")]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lumen-hyst characterise",
+                                     description="Liberty and Verilog from the netlists of signoff extract")
+    parser.add_argument("--config", type=Path, default=CONFIG)
+    args = parser.parse_args(argv)
+
+    try:
+        config = signoff_config.load(args.config)
+        jobs = make_jobs(config)
+        workers = Workers(RUNS / config.name, worker_count())
+        characterise(jobs, workers)
+        for corner in config.corners:
+            done = [job for job in jobs if job.corner is corner]
+            path = liberty.write_library(config.name, corner, done, library_dir(corner))
+            print(path)
+        for path in liberty.write_verilog(jobs, BUILD / "verilog"):
+            print(path)
+    except (CharacteriseError, signoff_config.ConfigError, liberty.LibertyError,
+            WaveformError, KitError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

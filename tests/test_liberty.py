@@ -1,0 +1,151 @@
+# =============================================================================
+# test_liberty.py    Liberty and Verilog writers on made-up tables
+# =============================================================================
+
+import re
+
+import pytest
+
+from lumen_hyst.cells import Cell
+from lumen_hyst.characterise import Job
+from lumen_hyst.config import CellEntry, Corner
+from lumen_hyst.liberty import LibertyError, cell_area, library_name, write_library, write_verilog
+
+SLEWS = [0.1, 1.0, 10.0]
+LOADS = [0.005, 0.05, 0.5]
+PORTS = ["A", "Y", "iovdd", "iovss", "vdd", "vss"]
+BIAS = {"iovdd": "vdd", "iovss": "0", "vdd": "vcore", "vss": "0"}
+
+
+def job(sense="inverting", rise_in=None, fall_in=None, name="st_made_up", process="tt"):
+    """Every point of one input edge gets the same figures."""
+    rise_in = rise_in or {"delay": 1e-10, "transition": 2e-10, "energy": 3e-13, "capacitance": 5e-14}
+    fall_in = fall_in or {"delay": 4e-10, "transition": 5e-10, "energy": 6e-13, "capacitance": 6e-14}
+    corner = Corner("typ", process, 3.3, 27.0, {"vcore": 1.2}, ["build/lib/receivers/typ/*.lib"])
+    made = Job(Cell(name, sense), CellEntry(name, PORTS, BIAS), corner, None,
+               slews=list(SLEWS), loads=list(LOADS))
+    made.points = {(s, l): {"in_rise": dict(rise_in), "in_fall": dict(fall_in)} for s in SLEWS for l in LOADS}
+    made.leakage = {"low": {"iovdd": 4e-12, "vdd": 0.0, "total": 4e-12},
+                    "high": {"iovdd": 2e-12, "vdd": 0.0, "total": 2e-12}}
+    return made
+
+
+@pytest.fixture
+def lef_dir(tmp_path):
+    folder = tmp_path / "lef"
+    folder.mkdir()
+    for name in ("st_made_up", "st_other"):
+        (folder / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 20.000 BY 180.000 ;\nEND {name}\n")
+    return folder
+
+
+def first_value(text, group):
+    match = re.search(rf"{group} \(\w+\) {{.*?values \( \\\n\s+\"([-\d.e]+),", text, re.S)
+    assert match, f"no {group} table"
+    return float(match.group(1))
+
+
+def written(tmp_path, lef_dir, jobs):
+    return write_library("receivers", jobs[0].corner, jobs, tmp_path / "lib", lef_dir).read_text()
+
+
+# Edges into tables
+
+@pytest.mark.parametrize("sense, rise_from, fall_from", [
+    ("inverting", "in_fall", "in_rise"),
+    ("non-inverting", "in_rise", "in_fall"),
+])
+def test_output_edges_come_from_the_right_input_edge(tmp_path, lef_dir, sense, rise_from, fall_from):
+    made = job(sense)
+    text = written(tmp_path, lef_dir, [made])
+    edge = made.points[(0.1, 0.005)]
+    assert first_value(text, "cell_rise") == pytest.approx(edge[rise_from]["delay"] * 1e9)
+    assert first_value(text, "cell_fall") == pytest.approx(edge[fall_from]["delay"] * 1e9)
+    assert first_value(text, "rise_transition") == pytest.approx(edge[rise_from]["transition"] * 1e9)
+    assert first_value(text, "fall_transition") == pytest.approx(edge[fall_from]["transition"] * 1e9)
+    assert first_value(text, "rise_power") == pytest.approx(edge[rise_from]["energy"] * 1e12)
+    assert first_value(text, "fall_power") == pytest.approx(edge[fall_from]["energy"] * 1e12)
+    function = '"!A"' if sense == "inverting" else '"A"'
+    assert f"function : {function};" in text
+    unate = "negative_unate" if sense == "inverting" else "positive_unate"
+    assert f"timing_sense : {unate};" in text
+
+
+@pytest.mark.parametrize("rise_delay, fall_delay", [(1e-10, 4e-10), (4e-10, 1e-10)])
+def test_unequal_delays_in_both_orders(tmp_path, lef_dir, rise_delay, fall_delay):
+    made = job(rise_in={"delay": rise_delay, "transition": 1e-10, "energy": 1e-13, "capacitance": 5e-14},
+               fall_in={"delay": fall_delay, "transition": 1e-10, "energy": 1e-13, "capacitance": 5e-14})
+    text = written(tmp_path, lef_dir, [made])
+    assert first_value(text, "cell_fall") == pytest.approx(rise_delay * 1e9)
+    assert first_value(text, "cell_rise") == pytest.approx(fall_delay * 1e9)
+
+
+def test_tables_run_along_transition_then_load(tmp_path, lef_dir):
+    made = job()
+    for (slew, load), point in made.points.items():
+        point["in_rise"]["delay"] = slew * 1e-9 + load * 1e-9
+    text = written(tmp_path, lef_dir, [made])
+    rows = re.search(r"cell_fall \(\w+\) {.*?values \( \\\n(.*?)\);", text, re.S).group(1)
+    first_row = [float(value) for value in re.findall(r"[\d.e-]+", rows.splitlines()[0])]
+    assert first_row == pytest.approx([0.1 + load for load in LOADS])
+
+
+# Units and pins
+
+def test_units_leakage_and_capacitance(tmp_path, lef_dir):
+    text = written(tmp_path, lef_dir, [job()])
+    assert "cell_leakage_power : 3;" in text
+    assert re.search(r'value : 4;\s+when : "!A";\s+related_pg_pin : iovdd;', text)
+    assert re.search(r'value : 2;\s+when : "A";\s+related_pg_pin : iovdd;', text)
+    assert "rise_capacitance : 0.05;" in text and "fall_capacitance : 0.06;" in text
+    assert "capacitance : 0.055;" in text
+    assert "voltage_map (vdd, 1.2);" in text and "voltage_map (iovdd, 3.3);" in text
+    assert "area : 3600;" in text
+
+
+def test_library_is_named_by_corner(tmp_path, lef_dir):
+    made = job()
+    path = write_library("receivers", made.corner, [made], tmp_path / "lib", lef_dir)
+    assert path.name == "lumen_hyst_receivers_typ_3p3V_27C.lib"
+    assert library_name("receivers", made.corner) in path.read_text()
+
+
+def test_cells_with_different_supplies_fail(tmp_path, lef_dir):
+    other = job(name="st_other")
+    other.entry = CellEntry("st_other", PORTS, {**BIAS, "vdd": "vdd"})
+    with pytest.raises(LibertyError, match="vdd is 1.2 V in one cell and 3.3 V in another"):
+        written(tmp_path, lef_dir, [job(), other])
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(LibertyError, match="st_made_up.lef not found"):
+        cell_area("st_made_up", tmp_path)
+
+
+def test_lef_without_size_fails(tmp_path):
+    (tmp_path / "st_made_up.lef").write_text("MACRO st_made_up\nEND st_made_up\n")
+    with pytest.raises(LibertyError, match="no SIZE"):
+        cell_area("st_made_up", tmp_path)
+
+
+# Verilog
+
+@pytest.mark.parametrize("sense, gate, delays", [
+    ("inverting", "not (Y, A);", "(A => Y) = (0.400, 0.100);"),
+    ("non-inverting", "buf (Y, A);", "(A => Y) = (0.100, 0.400);"),
+])
+def test_verilog_delays_come_from_the_tables(tmp_path, sense, gate, delays):
+    text = write_verilog([job(sense)], tmp_path)[0].read_text()
+    assert gate in text and delays in text
+    assert "module st_made_up (A, Y, iovdd, iovss, vdd, vss);" in text
+
+
+def test_verilog_needs_a_typical_corner(tmp_path):
+    with pytest.raises(LibertyError, match="no typical corner"):
+        write_verilog([job(process="ss")], tmp_path)
+
+
+def test_negative_verilog_delay_fails(tmp_path):
+    made = job(rise_in={"delay": -1e-10, "transition": 1e-10, "energy": 1e-13, "capacitance": 5e-14})
+    with pytest.raises(LibertyError, match="negative delay"):
+        write_verilog([made], tmp_path)
