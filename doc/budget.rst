@@ -48,9 +48,28 @@ The spec bench and the extractor fault were measured at commit c4e065a in the sa
      - 0.06 min
      - 3.4 s
 
+Liberty and signoff's re-simulation of it were measured at commit 71367fb, with ``python3 -m lumen_hyst.characterise`` (st_conventional at both CI corners, on eight workers) and ``signoff run signoff/receivers.toml --only logic,arcs``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Item, per unit
+     - Target
+     - CPU
+     - Wall (8 cores)
+   * - Liberty, one cell at one corner (49 points and the leakage)
+     - 2 min
+     - 0.74 min
+     - 14 s
+   * - Logic and arc re-simulation by signoff, one cell at one corner
+     - 1 min
+     - 0.07 min
+     - 2.8 s
+
 About 5 s of the draw step is spent reading the kit's IO GDS for the template's edge bands. The kit's DRC takes most of the sign-off time and runs on several threads.
 
-The whole of ``.ci/run`` on a clean clone at commit c4e065a, with an empty HOME, took 64 s on the same machine. Its steps are listed in the next table, as the script prints them.
+The whole of ``.ci/run`` on a clean clone at commit 71367fb, with an empty HOME, took 105 s on the same machine. Its steps are listed in the next table, as the script prints them.
 
 .. list-table::
    :header-rows: 1
@@ -59,13 +78,15 @@ The whole of ``.ci/run`` on a clean clone at commit c4e065a, with an empty HOME,
    * - Step
      - Wall (8 cores)
    * - setup (Python package and test runner)
-     - 12 s
-   * - tests (157 cases)
-     - 22 s
+     - 11 s
+   * - tests (226 cases)
+     - 26 s
    * - cells (draw, extract and write views of st_conventional)
-     - 10 s
+     - 11 s
+   * - characterise (signoff extract, Liberty at two corners, Verilog)
+     - 36 s
    * - signoff run signoff/receivers.toml, with six bench runs and one fault copy
-     - 19 s
+     - 21 s
 
 3. Projection for the first release
 ===================================
@@ -90,16 +111,16 @@ The next table projects the first release from the counts of the plan. Items tha
      - 7.6
    * - Liberty
      - 8 logic cells times 2 corners
-     - 2 min (target)
-     - 32.0
+     - 0.74 min (measured)
+     - 11.8
    * - Spec bench run
      - 8 cells times 2 corners times 3 temperatures
      - 3.2 s (measured)
      - 2.6
    * - Logic and arc re-simulation by signoff
      - 8 cells times 2 corners
-     - 1 min (target)
-     - 16.0
+     - 0.07 min (measured)
+     - 1.1
    * - Fault copies that redraw and simulate
      - 2
      - 3 min (target)
@@ -108,9 +129,17 @@ The next table projects the first release from the counts of the plan. Items tha
      - 1
      - 0.06 min (measured)
      - 0.1
+   * - Receiver with out_core and a 50 mV reversal
+     - 7 receivers times 2 corners times 3 temperatures
+     - 6.5 s (target)
+     - 4.6
+   * - Fastest receiver output edge for out_core's Liberty
+     - 7 receivers times 2 corners times 3 temperatures
+     - 1 s (target)
+     - 0.7
    * - Total
      -
      -
-     - 66.3
+     - 36.5
 
-With the margin of one third the total is 88 core-min, or 44 min on two cores, against 117 core-min in the plan. Liberty remains the largest item and the first place to trim. The ring segment is costed at one cell's sign-off, which its size will exceed, so it is measured when it is assembled.
+With the margin of one third the total is 49 core-min, or 24 min on two cores, against the 60 minute limit. The Liberty measured here is for one six-transistor cell, and out_core, with its extra stages, will cost more. The ring segment is costed at one cell's sign-off, which its size will exceed, so it is measured when it is assembled.

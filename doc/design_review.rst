@@ -45,12 +45,12 @@ The plan was reviewed before any cell was drawn, and each finding was given a fi
      - Writers that write straight into the committed folders make ``[[rebuilt]]`` compare a file with itself, and leave the locked Liberty paths under build/lib empty.
      - high
      - Every writer writes under build/. ``make views`` copies the views for a deliberate commit, and ``[[rebuilt]]`` pairs each committed folder with its build/ twin.
-     - The LEF writer writes build/lef, and ``[[rebuilt]]`` pairs lef/ with it (check rebuilt passes). Liberty and Verilog follow with the characteriser.
+     - The LEF writer writes build/lef and the characteriser writes build/lib/receivers/CORNER and build/verilog. ``make views`` copies all three, and four ``[[rebuilt]]`` entries pair lef/, lib/receivers/typ, lib/receivers/slow and verilog/ with their build/ twins. CI characterises afresh before ``signoff run``, whose checks rebuilt, liberty and arcs pass on st_conventional.
    * - R7
      - The full library overruns CI on a 2-core machine (126 to 134 core-min) before signoff's second DRC and LVS pass. A fixed 1 ps step made one Liberty point take 14 s.
      - high
      - CI draws and extracts only and leaves DRC and LVS to signoff. Liberty is at most 7 by 7 with adaptive steps. The budget is a sum of measured unit costs with a one-third margin.
-     - .ci/run builds with ``--views-only``, so each layout is checked once, inside ``signoff run``. doc/budget.rst holds the measured unit costs. The Liberty grid is not built yet.
+     - .ci/run builds with ``--views-only``, so each layout is checked once, inside ``signoff run``. The characteriser uses ngspice's adaptive step (reltol 1e-4, trtol 1) on a grid of at most 7 by 7, and tests/test_characterise.py holds the grid to seven points an axis. doc/budget.rst holds the measured unit costs, 0.74 core-min for one cell at one corner against the 2 min target.
    * - R8
      - The sweep's alpha range asks for a 0.14 um PMOS, which pmosHV silently draws at 0.30 um, and an 0.18 um NMOS, which the models do not cover. The sweep ran no DRC.
      - medium

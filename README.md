@@ -8,7 +8,7 @@ The machine must carry the ihp-sg13g2 kit under `PDK_ROOT` and the tools xschem,
 
 | Command | Result |
 |---|---|
-| `make` | builds every cell drawn so far (layout, kit DRC and LVS, extraction, LEF) and runs its sign-off |
+| `make` | builds every cell drawn so far (layout, kit DRC and LVS, extraction, LEF), characterises it and runs its sign-off |
 | `make test` | runs the tests |
 
 Other targets are listed in the next table.
@@ -18,10 +18,11 @@ Other targets are listed in the next table.
 | `make netlist` | CDL of every schematic in build/cdl/ |
 | `make cells` | the interactive build of every cell, with the kit's DRC and LVS |
 | `make ci-cells` | layout, extraction and LEF only, as in CI, where DRC and LVS run once inside `signoff run` |
-| `make views` | copies build/lef into lef/ for a deliberate commit |
+| `make characterise` | `signoff extract`, then Liberty at both CI corners in build/lib/ and Verilog in build/verilog/ |
+| `make views` | copies build/lef, build/lib and build/verilog into lef/, lib/ and verilog/ for a deliberate commit |
 | `make signoff` | `signoff run signoff/receivers.toml`, then the pending list |
 
-The same steps are available as `lumen-hyst netlist` and `lumen-hyst build CELL [--views-only]`. Every output goes under build/, which is never committed.
+The same steps are available as `lumen-hyst netlist`, `lumen-hyst build CELL [--views-only]` and `lumen-hyst characterise`. Every output goes under build/, which is never committed.
 
 ## 2. Sign-off
 
@@ -71,6 +72,14 @@ The project adds its own hysteresis floor to each receiver, above the specificat
 
 The figures that signoff takes from the post script are checked against a second measurement in tests/test_bench_agreement.py, on the schematic at ss, 3.0 V and 125 C. At commit c4e065a the DC thresholds lay within 1.0 mV of those that ngspice's own measure finds on the 100 us ramp, the swing shortfall from 1.0 within 0.2 % of a hand calculation from the on-resistance of single devices at 10 uA, and the quiescent current with A low within 0.4 % of the summed off currents of M1 and M6. The test allows 5 mV and 5 %, well inside a swapped edge (0.52 V) or a factor of 2.
 
-## 5. Checks left to other levels
+## 5. Liberty and Verilog
+
+`lumen-hyst characterise` reads the corners, cells and port biases of signoff/receivers.toml and runs ngspice on the netlists that `signoff extract` writes in build/extracted, with the kit's models at each corner's process, temperature and supplies. The port biases of the configuration serve both this command and signoff's own logic and arcs runs, so that the vdd rail sits at vcore in both. The runs are spread over one worker for each core, each with a run folder of its own and one ngspice thread. One library a corner is written to build/lib/receivers/CORNER/, and one Verilog model a cell to build/verilog/.
+
+The input is a straight ramp whose 10 to 90 % time is the table's transition, and every run drives A up and down once, so each point gives both edges. Delays run from 50 % of A to 50 % of Y and transitions from 10 to 90 % of Y. A Schmitt trigger switches at its threshold rather than at 50 % of the input, so a slow falling input gives a long delay and a threshold below the midpoint can give a slightly negative one. The grid starts with five transitions from 0.1 to 100 ns and five loads from 5 to 500 fF, evenly spaced in log, and gains a point on each side of the sharpest bend along each axis where the delay or transition tables depart from a straight line by more than 2 %, to at most 7 by 7. Pin capacitance is the charge drawn from the input source over one edge divided by the swing, averaged over the grid. Internal energy is the energy from the supplies over each edge, less the leakage and, on a rising output, the C V^2 that charges the load. The Verilog models take their specify delays from the typical Liberty at the grid point nearest 1 ns and 100 fF.
+
+The figures that signoff only compares within a factor are checked against a second measurement in tests/test_characterise_agreement.py. On the schematic of st_conventional at ss, 3.0 V and 125 C, with a 0.562 ns transition and 50 fF, the characteriser's own decks and ngspice's measure in a deck of different timing agree within 0.2 % on pin capacitance, leakage in both states and the energy of each edge (commit 71367fb). The test allows 2 %. A load energy taken on the wrong edge would move each edge by 0.45 pJ, three times the 0.14 pJ of the edge with A rising.
+
+## 6. Checks left to other levels
 
 The interactive build runs the kit's DRC without its density rules, as `signoff run` does for cells. A lone 20 by 180 um cell cannot meet the minimum metal and active densities (M1.j, M2.j, M3.k, M4.k, M5.k, TM1.d, AFil.g, GFil.g fail on st_conventional), which are met by the fill of the assembled ring and core. Antenna rules are not run, as in `signoff run`.
