@@ -12,6 +12,7 @@ except ImportError:
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import cdl              # noqa: E402
 import template as tpl  # noqa: E402
 
 DBU = 0.001
@@ -110,6 +111,15 @@ class Canvas:
     # Contacts and vias
     # -------------------------------------------------------------------------
 
+    def contact(self, x, y):
+        half = CONT_SIZE / 2
+        self.contacts(x - half, y - half, x + half, y + half, margin=0.0)
+
+    def gate_contact(self, x, y):
+        """A poly contact with a Metal1 pad just wide enough for a wire."""
+        self.contact(x, y)
+        self.box("Metal1", x - 0.18, y - 0.15, x + 0.18, y + 0.15)
+
     def contacts(self, x0, y0, x1, y1, margin=CONT_ACTIV):
         """Fill a box with a contact array, keeping margin to its edges."""
         cols = max(1, int((x1 - x0 - 2 * margin - CONT_SIZE) / CONT_PITCH + 1e-6) + 1)
@@ -150,6 +160,20 @@ class Canvas:
             for metal, enc in ((below, enc_low), (above, enc_up)):
                 pad = max(PAD, size + 2 * enc)
                 self.box(metal, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+    def bar(self, xs, y):
+        """A Metal2 bar at height y, with a via down to Metal1 at each x."""
+        for x in xs:
+            self.via(x, y, "Metal1", "Metal2")
+        self.box("Metal2", xs[0] - PAD / 2, y - PAD / 2, xs[-1] + PAD / 2, y + PAD / 2)
+
+    def strap(self, strip, y, upper="Metal3"):
+        """Stretch a Metal1 strip to height y and put a via stack there."""
+        if y > strip[3]:
+            self.box("Metal1", strip[0], strip[3] - 0.2, strip[2], y)
+        elif y < strip[1]:
+            self.box("Metal1", strip[0], y, strip[2], strip[1] + 0.2)
+        self.via(centre(strip), y, "Metal1", upper)
 
     def stitch(self, lower, upper, x0, y0, x1, y1):
         """Cut arrays joining every metal from lower to upper over one box."""
@@ -329,10 +353,124 @@ class Canvas:
         self.box("Via2", x - 0.095, top - 0.24, x + 0.095, top - 0.05)
         self.pin("Metal3", net, x - 0.25, top - 0.29, x + 0.25, top)
 
+    def landing(self, net, x, y):
+        """A Metal1 pad at (x, y) carried up to the signal pin of net."""
+        self.box("Metal1", x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        self.via(x, y, "Metal1", "Metal2")
+        self.signal_pin(net, x, y - PAD / 2)
+
+    def gate_pin(self, net, x, y):
+        """A signal pin on a poly contact."""
+        self.contact(x, y)
+        self.landing(net, x, y)
+
     def write(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
 
+
+# -----------------------------------------------------------------------------
+# Placed devices
+# -----------------------------------------------------------------------------
+
+def centre(box):
+    return (box[0] + box[2]) / 2
+
+
+def middle(box):
+    return (box[1] + box[3]) / 2
+
+
+def strips(device):
+    """Source (left) and drain (right) Metal1 strips of a one-finger PCell."""
+    return device["metal1"][0], device["metal1"][-1]
+
+
+def enclose(canvas, layer, boxes, margin):
+    """One box of layer round boxes, margin beyond them on every side."""
+    canvas.box(layer, min(b[0] for b in boxes) - margin, min(b[1] for b in boxes) - margin,
+               max(b[2] for b in boxes) + margin, max(b[3] for b in boxes) + margin)
+
+
+# -----------------------------------------------------------------------------
+# Devices from the CDL
+# -----------------------------------------------------------------------------
+
+def start(cell, cdl_path):
+    """The CDL of a cell and an empty canvas on the pad-ring template."""
+    return cdl.read(cdl_path, cell), Canvas(cell, tpl.load())
+
+
+def size(sub, name):
+    """PCell parameters that draw a MOS device of the CDL."""
+    device = cdl.find(sub, name)
+    return {"w": f"{device.um('w'):.3f}u", "l": f"{device.um('l'):.3f}u",
+            "ng": str(int(device.params.get("ng", 1)))}
+
+
+def check_fingers(sub, names, most, reason):
+    """Refuse illegal sizes, and more fingers than the floorplan has room for."""
+    for name in names:
+        device = cdl.find(sub, name)
+        cdl.check_mos(device)
+        fingers = int(device.params.get("ng", 1))
+        if fingers > most:
+            allowed = "one finger" if most == 1 else f"at most {most} fingers"
+            raise cdl.CdlError(f"{sub.name}: {name} has ng={fingers} but must have {allowed}, {reason}")
+
+
+def columns(canvas, sub, lefts, names, p_bottom, n_bottom):
+    """A PMOS under an NMOS in each column, both gates on one poly line."""
+    pmos, nmos = [], []
+    for x, (p_name, n_name) in zip(lefts, names):
+        p = canvas.pcell("pmosHV", size(sub, p_name), x, p_bottom)
+        n = canvas.pcell("nmosHV", size(sub, n_name), x, n_bottom)
+        gate_p, gate_n = p["poly"][0], n["poly"][0]
+        canvas.box("GatPoly", gate_p[0], gate_p[3], gate_p[2], gate_n[1])
+        pmos.append(p)
+        nmos.append(n)
+    return pmos, nmos
+
+
+def tap(canvas, sub, name, x, y):
+    """The ntap1 or ptap1 of the CDL, at its drawn size."""
+    device = cdl.find(sub, name)
+    if device.model not in ("ntap1", "ptap1"):
+        raise cdl.CdlError(f"{sub.name}: {name} is a {device.model}, not a well or body tap")
+    w, l = cdl.tap_size(device)
+    return canvas.pcell(device.model, {"w": f"{w:.3f}u", "l": f"{l:.3f}u"}, x, y)
+
+
+def tie_tap(canvas, tap_cell, upper="Metal3"):
+    box = tap_cell["metal1"][0]
+    canvas.via(centre(box), middle(box), "Metal1", upper)
+
+
+# -----------------------------------------------------------------------------
+# Template frame
+# -----------------------------------------------------------------------------
+
+def rail_above(template, net, y):
+    """The lowest Metal3 rail of net that starts above y."""
+    return min((r for r in template.rails_of(net, "Metal3") if r.y0 > y), key=lambda r: r.y0)
+
+
+def frame(canvas, sub):
+    """Boundary, rails and edge bands; the band taps R3 to R6 come from the CDL."""
+    canvas.boundary()
+    canvas.rails()
+    taps = {}
+    for net, names in (("iovss", ("R3", "R4")), ("vss", ("R5", "R6"))):
+        sizes = {tuple(round(v, 3) for v in cdl.tap_size(cdl.find(sub, n))) for n in names}
+        if len(sizes) != 1:
+            raise cdl.CdlError(f"{sub.name}: band taps {names} differ in size")
+        taps[net] = sizes.pop()
+    canvas.bands(taps)
+
+
+# -----------------------------------------------------------------------------
+# Generator entry
+# -----------------------------------------------------------------------------
 
 def entry(names, main):
     """Run a generator from klayout -rd variables or from the command line."""

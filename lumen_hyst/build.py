@@ -150,19 +150,36 @@ def build(cell, checks=True, progress=print):
     progress(f"[{cell}] done")
 
 
+def redraw(cell, progress=print):
+    """Only the GDS, from the CDL already in build/cdl."""
+    if cell not in cells():
+        raise BuildError(cell, "setup", f"unknown cell; cells drawn: {', '.join(cells()) or 'none'}")
+    cdl_path = BUILD / "cdl" / f"{cell}.cdl"
+    if not cdl_path.is_file():
+        raise BuildError(cell, "layout", f"{cdl_path} not found; build the cell once first")
+    progress(f"[{cell}] layout")
+    step_layout(cell, cdl_path)
+
+
 def main(argv):
     import argparse
 
     parser = argparse.ArgumentParser(prog="lumen-hyst build")
     parser.add_argument("cells", nargs="*", help="cells to build (default: every drawn cell)")
-    parser.add_argument("--views-only", action="store_true",
-                        help="draw, extract and write views; leave DRC and LVS to signoff")
+    only = parser.add_mutually_exclusive_group()
+    only.add_argument("--views-only", action="store_true",
+                      help="draw, extract and write views; leave DRC and LVS to signoff")
+    only.add_argument("--gds-only", action="store_true",
+                      help="redraw the layout from the existing CDL and nothing else")
     args = parser.parse_args(argv)
 
     failed = []
     for cell in args.cells or cells():
         try:
-            build(cell, checks=not args.views_only)
+            if args.gds_only:
+                redraw(cell)
+            else:
+                build(cell, checks=not args.views_only)
         except BuildError as error:
             print(f"build: {error}", file=sys.stderr)
             failed.append(cell)

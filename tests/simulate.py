@@ -2,6 +2,7 @@
 # simulate.py    ngspice runs of the schematic for the agreement tests
 # =============================================================================
 
+import os
 import re
 import subprocess
 
@@ -27,8 +28,10 @@ def run_deck(run_dir, deck_path, header):
     title, *body = deck_path.read_text().splitlines()
     lines = [title, *header, f".include {CELL}.spice", *body]
     (run_dir / deck_path.name).write_text("\n".join(lines) + "\n")
+    # decks include shared parts through $ROOT, as signoff runs them
+    env = {**os.environ, "ROOT": str(ROOT)}
     result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir, capture_output=True,
-                            text=True, stdin=subprocess.DEVNULL)
+                            text=True, stdin=subprocess.DEVNULL, env=env)
     output = result.stdout + result.stderr
     assert result.returncode == 0 and not re.search(r"^Error|aborted|too small", output, re.M), output
     return output

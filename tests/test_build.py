@@ -99,9 +99,11 @@ def test_cells_lists_drawn_cells():
 
 
 def test_cells_need_schematic_and_layout(sandbox):
+    drawn = build.cells()
     (sandbox / "layout" / "st_layout_only.py").write_text(SILENT_GENERATOR)
     (sandbox / "schem" / "st_schematic_only.sch").write_text("")
-    assert build.cells() == [CELL]
+    assert build.cells() == drawn
+    assert CELL in drawn
 
 
 def test_unknown_cell_raises_setup_error(sandbox):
@@ -109,6 +111,24 @@ def test_unknown_cell_raises_setup_error(sandbox):
         build.build("nosuchcell", progress=lambda line: None)
     assert caught.value.step == "setup"
     assert caught.value.cell == "nosuchcell"
+
+
+# -----------------------------------------------------------------------------
+# Layout alone
+# -----------------------------------------------------------------------------
+
+def test_redraw_needs_the_cdl(sandbox):
+    with pytest.raises(build.BuildError, match=f"{CELL}: layout failed: .*{CELL}.cdl not found"):
+        build.redraw(CELL, progress=lambda line: None)
+
+
+def test_redraw_draws_only_the_layout(sandbox):
+    build.step_netlist(CELL)
+    steps = []
+    build.redraw(CELL, progress=steps.append)
+    assert steps == [f"[{CELL}] layout"]
+    assert (sandbox / "build" / "gds" / f"{CELL}.gds").is_file()
+    assert sorted(p.name for p in (sandbox / "build").iterdir()) == ["cdl", "gds", "logs"]
 
 
 # -----------------------------------------------------------------------------

@@ -37,3 +37,28 @@ def test_sizes_just_past_each_limit_fail(model, w, l, ng, words):
 def test_unknown_model_fails():
     with pytest.raises(cdl.CdlError, match="unknown MOS model"):
         cdl.check_mos(mos("nokit_nmos", 1.0, 0.5))
+
+
+# Fingers that the floorplans allow
+
+import draw  # noqa: E402
+
+
+def subckt(fingers):
+    devices = {"MM5": mos("sg13_hv_nmos", 1.2 * fingers, 0.45, ng=fingers)}
+    return cdl.Subckt("st_steyaert", ["A", "Y"], devices)
+
+
+@pytest.mark.parametrize("fingers", [1, 2])
+def test_feedback_nmos_with_one_drain_passes(fingers):
+    draw.check_fingers(subckt(fingers), ("M5",), 2, "so that it has one drain")
+
+
+def test_feedback_nmos_with_two_drains_fails():
+    with pytest.raises(cdl.CdlError, match="st_steyaert: M5 has ng=3 but must have at most 2 fingers"):
+        draw.check_fingers(subckt(3), ("M5",), 2, "so that it has one drain")
+
+
+def test_second_finger_on_a_one_gate_column_fails():
+    with pytest.raises(cdl.CdlError, match="M5 has ng=2 but must have one finger"):
+        draw.check_fingers(subckt(2), ("M5",), 1, "the floorplan has one gate per column")

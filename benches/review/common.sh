@@ -14,10 +14,33 @@ new_run() {
 
 # simulation netlist from the schematic: kit MOS are subcircuits, taps are wires
 schematic_netlist() {
-    local cdl=$root/build/cdl/st_conventional.cdl
+    local cell=${1:-st_conventional}
+    local cdl=$root/build/cdl/$cell.cdl
     if [ ! -f "$cdl" ]; then
         echo "$cdl not found, run make netlist first" >&2
         exit 1
     fi
-    sed -e '/^R/d' -e 's/^MM/XM/' -e 's/ sub! / iovss /' -e 's/ well / iovdd /' "$cdl" > "$work/st_conventional_sch.spice"
+    sed -e '/^R/d' -e 's/^MM/XM/' -e 's/ sub! / iovss /' -e 's/ well / iovdd /' "$cdl" > "$work/${cell}_sch.spice"
+}
+
+# V_HL, V_LH and dV_H of one deck on the drawn netlist and on edited copies
+# usage: run_variants CELL DECK NAME=SED_EDIT ...
+run_variants() {
+    local cell=$1 deck=$2
+    shift 2
+    cp "$work/${cell}_sch.spice" "$work/drawn.spice"
+    printf '%-18s %8s %8s %8s\n' variant V_HL V_LH dV_H
+    for pair in "drawn=" "$@"; do
+        local variant=${pair%%=*} edit=${pair#*=}
+        sed -e "$edit" "$work/drawn.spice" > "$work/${cell}_sch.spice"
+        if [ "$variant" != drawn ] && cmp -s "$work/drawn.spice" "$work/${cell}_sch.spice"; then
+            echo "$variant: edit changed nothing" >&2
+            exit 1
+        fi
+        (cd "$work" && ngspice -b "$deck" > "$variant.log" 2>&1)
+        awk -v name="$variant" '/^(vhl|vlh|dvh) = / { v[$1] = $3 }
+            END { if (length(v) != 3) { print name ": figures missing" > "/dev/stderr"; exit 1 }
+                  printf "%-18s %8.4f %8.4f %8.4f\n", name, v["vhl"], v["vlh"], v["dvh"] }' "$work/$variant.log"
+    done
+    echo "logs in $work"
 }

@@ -5,9 +5,10 @@
 set -euo pipefail
 
 source "$(dirname "$0")/common.sh"
+cell=${1:-st_conventional}
 new_run case2
-schematic_netlist
-extracted=$root/build/extracted/st_conventional.spice
+schematic_netlist "$cell"
+extracted=$root/build/extracted/$cell.spice
 
 # netlists
 netlists=(schematic)
@@ -17,9 +18,9 @@ netlists=(schematic)
 for net in "${netlists[@]}"; do
     for corner in tt ss ff sf fs; do
         deck=$work/case2_${net}_$corner.sp
-        sed "s/mos_tt/mos_$corner/" "$here/case2_supply_corners.sp" > "$deck"
+        sed -e "s/mos_tt/mos_$corner/" -e "s/st_conventional/$cell/g" "$here/case2_supply_corners.sp" > "$deck"
         if [ "$net" = extracted ]; then
-            sed -i "s|^.include st_conventional_sch.spice|.include $extracted|" "$deck"
+            sed -i "s|^.include ${cell}_sch.spice|.include $extracted|" "$deck"
         fi
         (cd "$work" && ngspice -b "$deck" > "${deck%.sp}.log" 2>&1)
         grep -E '^(vhl|vlh|dvh)_.*C = ' "${deck%.sp}.log" | sed "s/^/$net $corner /"

@@ -37,6 +37,7 @@ The cells drawn so far are listed in the next table.
 | Cell | Topology | Sense | Width |
 |---|---|---|---|
 | st_conventional | conventional six-transistor trigger (thesis, Section 6.1) | inverting | 20 um |
+| st_steyaert | Steyaert trigger (paper, Section 2.2), two inverters with a feedback NMOS from the inner node to iovss | non-inverting | 20 um |
 
 Every cell is 180 um tall on sg13g2_ioSite and one receiver width wide, so that any receiver can replace another in the ring. The supply rails of sg13g2_Filler200 cross the whole cell on Metal3 to TopMetal2, and the kit's guard bands are continued at both sides and tied to their rails. A and Y are Metal2 pins that run to the top edge with a Metal3 stub, as p2c and padres of the kit's pad cells do.
 
