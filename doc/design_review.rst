@@ -30,7 +30,7 @@ The plan was reviewed before any cell was drawn, and each finding was given a fi
      - A planted cut of the Steyaert feedback contact that runs the whole build fails inside the build's own LVS, and a crash is no catch. With three or more fingers M5 has two drains, and one cut leaves it at half strength.
      - high
      - The fault's build redraws only the GDS, and M5 has at most two fingers. Whether signoff simulates a spec row on a layout that fails LVS is tried first.
-     - Not covered yet. The fault st_steyaert_drain_cut lands with st_steyaert.
+     - layout/st_steyaert.py refuses M5 with more than two fingers (tests/test_sizes.py, ``test_feedback_nmos_with_two_drains_fails``). The fault st_steyaert_drain_cut removes the three contacts on M5's drain, and its build, ``lumen-hyst build --gds-only st_steyaert``, redraws only build/gds/st_steyaert.gds. The cut layout fails the kit's LVS (netlists do not match), yet signoff extracts it and simulates the row: in ``signoff run`` at commit 2bfece0, st_steyaert_hysteresis read about 0 V at all six points and the check faults passed, so no 'tool:' row was needed.
    * - R4
      - With vdd at 1.2 V in out_core's configuration, signoff drives A from 0 to 1.2 V, and the rise delay differs ninefold from a 3.0 V drive at ss and 125 C.
      - high

@@ -45,7 +45,7 @@ The kit's pad cells tap the one p-substrate from both iovss and vss, so the two 
 
 ## 4. Spec benches
 
-Each receiver has one spec bench, benches/CELL.sp, a plain ngspice deck that `signoff run` simulates on the netlist of `signoff extract` at both CI corners and at -40, 27 and 125 C. The deck supplies iovdd from the corner's vdd and vdd from vcore, loads Y with 100 fF and writes its sweeps and operating points into its run folder. Its post script, `python3 -m lumen_hyst.benches`, computes the figures in the next table from those files.
+Each receiver has one spec bench, benches/CELL.sp, a plain ngspice deck that `signoff run` simulates on the netlist of `signoff extract` at both CI corners and at -40, 27 and 125 C. The deck holds the cell's instance and includes benches/receiver.inc, which is the same for every receiver. It supplies iovdd from the corner's vdd and vdd from vcore, loads Y with 100 fF and writes its sweeps and operating points into its run folder. The direction of the 10 uA load is chosen from the output's level with A low, so that the load opposes each state of an inverting and of a non-inverting cell. The post script, `python3 -m lumen_hyst.benches CELL`, computes the figures in the next table from those files and checks them against the sense of the cell.
 
 | Figure | Measurement |
 |---|---|
@@ -58,18 +58,26 @@ The thresholds come from lumen_hyst/thresholds.py, which names them by the direc
 
 The quiescent current at 27 C and below is a few pA, where the 1 mOhm tie between iovss and vss in the extracted netlist limits the numerical accuracy. On the schematic netlist at tt and 27 C, that tie moved the current with A high from 2.12 to 2.69 pA. The figure is reported for comparison and gates nothing.
 
-The figures of st_conventional after extraction are listed in the next table. They come from `.ci/run` on a clean clone at commit c4e065a, as the post script printed them in build/signoff/receivers/spec. Every locked row is met with margin, and the least input margin is V_LH at the slow corner and -40 C, 0.199 V above the 0.8 V input-low level.
+The figures of the receivers after extraction are listed in the next table. They come from `.ci/run` on a clean clone at commit 2bfece0, as the post script printed them in build/signoff/receivers/spec. Every locked row is met with margin. The least input margin of st_conventional is V_LH at the slow corner and -40 C, 0.199 V above the 0.8 V input-low level, and that of st_steyaert is the same point at 0.178 V.
 
-| Corner | Temp (C) | V_HL (V) | V_LH (V) | ΔV_H (V) | V_HO (V) | Ramp gap (mV) | Swing | iq |
-|---|---|---|---|---|---|---|---|---|
-| typ, 3.3 V | -40 | 1.612 | 1.089 | 0.524 | 1.350 | 0.6 | 0.9948 | 0.07 pA |
-| typ, 3.3 V | 27 | 1.644 | 1.113 | 0.532 | 1.378 | 2.3 | 0.9938 | 1.2 pA |
-| typ, 3.3 V | 125 | 1.683 | 1.149 | 0.535 | 1.416 | 0.5 | 0.9923 | 518 pA |
-| slow, 3.0 V | -40 | 1.519 | 0.999 | 0.521 | 1.259 | 1.1 | 0.9926 | 0.01 pA |
-| slow, 3.0 V | 27 | 1.543 | 1.016 | 0.528 | 1.279 | 2.2 | 0.9913 | 0.18 pA |
-| slow, 3.0 V | 125 | 1.571 | 1.047 | 0.525 | 1.309 | 2.5 | 0.9892 | 290 pA |
+| Cell | Corner | Temp (C) | V_HL (V) | V_LH (V) | ΔV_H (V) | V_HO (V) | Ramp gap (mV) | Swing | iq |
+|---|---|---|---|---|---|---|---|---|---|
+| st_conventional | typ, 3.3 V | -40 | 1.612 | 1.089 | 0.524 | 1.350 | 0.6 | 0.9948 | 0.07 pA |
+| st_conventional | typ, 3.3 V | 27 | 1.644 | 1.113 | 0.532 | 1.378 | 2.3 | 0.9938 | 1.2 pA |
+| st_conventional | typ, 3.3 V | 125 | 1.683 | 1.149 | 0.535 | 1.416 | 0.5 | 0.9923 | 518 pA |
+| st_conventional | slow, 3.0 V | -40 | 1.519 | 0.999 | 0.521 | 1.259 | 1.1 | 0.9926 | 0.01 pA |
+| st_conventional | slow, 3.0 V | 27 | 1.543 | 1.016 | 0.528 | 1.279 | 2.2 | 0.9913 | 0.18 pA |
+| st_conventional | slow, 3.0 V | 125 | 1.571 | 1.047 | 0.525 | 1.309 | 2.5 | 0.9892 | 290 pA |
+| st_steyaert | typ, 3.3 V | -40 | 1.568 | 1.121 | 0.448 | 1.344 | 0.7 | 0.9965 | 0.08 pA |
+| st_steyaert | typ, 3.3 V | 27 | 1.596 | 1.137 | 0.460 | 1.366 | 1.1 | 0.9958 | 1.4 pA |
+| st_steyaert | typ, 3.3 V | 125 | 1.640 | 1.176 | 0.465 | 1.408 | 0.04 | 0.9946 | 451 pA |
+| st_steyaert | slow, 3.0 V | -40 | 1.417 | 0.978 | 0.440 | 1.197 | 0.9 | 0.9952 | 0.01 pA |
+| st_steyaert | slow, 3.0 V | 27 | 1.448 | 0.995 | 0.454 | 1.221 | 0.6 | 0.9943 | 0.19 pA |
+| st_steyaert | slow, 3.0 V | 125 | 1.495 | 1.038 | 0.458 | 1.266 | 0.5 | 0.9927 | 163 pA |
 
-The project adds its own hysteresis floor to each receiver, above the specification's 0.25 V, so that a weakened feedback path cannot pass. For st_conventional the floor is 0.45 V. `benches/review/run_case4.sh` at commit c4e065a, on the schematic at tt, 3.3 V and 27 C, gives 0.532 V for the cell as drawn, 0.312 V without the feedback NMOS M3, 0.415 V with M3 at half width, 0.186 V without the feedback PMOS M6 and 0.393 V with M6 at half width. Over all five process corners at 3.0 and 3.6 V the drawn cell keeps at least 0.479 V (doc/design_review.rst, case C2).
+st_steyaert is non-inverting, so its V_HL is the paper's V_LH and its V_LH the paper's V_HL. Its first inverter (M1 2.5 um, M2 8 um) sets V_HL, and the feedback NMOS M5 (1.2 um) pulls the inner node v1 down while Y is high and so lowers V_LH. `benches/review/run_case2.sh st_steyaert` at commit 2bfece0 runs all five process corners at 3.0 and 3.6 V from -40 to 150 C on the schematic and on the extracted netlist. Both give a worst V_HL of 1.859 V (sf, 3.6 V, 150 C), a worst V_LH of 0.905 V (fs, 3.0 V, -40 C) and a least hysteresis of 0.402 V (sf, 3.0 V, -40 C).
+
+The project adds its own hysteresis floor to each receiver, above the specification's 0.25 V, so that a weakened feedback path cannot pass. For st_conventional the floor is 0.45 V. `benches/review/run_case4.sh` at commit c4e065a, on the schematic at tt, 3.3 V and 27 C, gives 0.532 V for the cell as drawn, 0.312 V without the feedback NMOS M3, 0.415 V with M3 at half width, 0.186 V without the feedback PMOS M6 and 0.393 V with M6 at half width. Over all five process corners at 3.0 and 3.6 V the drawn cell keeps at least 0.479 V (doc/design_review.rst, case C2). For st_steyaert the floor is 0.37 V. `benches/review/run_case5.sh` at commit 2bfece0, on the schematic at tt, 3.3 V and 27 C, gives 0.460 V as drawn, 0.338 V with M5 at three quarters of its width, 0.220 V at half width and none without M5, against the least of 0.402 V over the process corners above.
 
 The figures that signoff takes from the post script are checked against a second measurement in tests/test_bench_agreement.py, on the schematic at ss, 3.0 V and 125 C. At commit c4e065a the DC thresholds lay within 1.0 mV of those that ngspice's own measure finds on the 100 us ramp, the swing shortfall from 1.0 within 0.2 % of a hand calculation from the on-resistance of single devices at 10 uA, and the quiescent current with A low within 0.4 % of the summed off currents of M1 and M6. The test allows 5 mV and 5 %, well inside a swapped edge (0.52 V) or a factor of 2.
 
