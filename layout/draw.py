@@ -167,13 +167,23 @@ class Canvas:
             self.via(x, y, "Metal1", "Metal2")
         self.box("Metal2", xs[0] - PAD / 2, y - PAD / 2, xs[-1] + PAD / 2, y + PAD / 2)
 
-    def strap(self, strip, y, upper="Metal3"):
-        """Stretch a Metal1 strip to height y and put a via stack there."""
+    def stretch(self, strip, y):
+        """Stretch a Metal1 strip to height y."""
         if y > strip[3]:
             self.box("Metal1", strip[0], strip[3] - 0.2, strip[2], y)
         elif y < strip[1]:
             self.box("Metal1", strip[0], y, strip[2], strip[1] + 0.2)
+
+    def strap(self, strip, y, upper="Metal3"):
+        """Stretch a Metal1 strip to height y and put a via stack there."""
+        self.stretch(strip, y)
         self.via(centre(strip), y, "Metal1", upper)
+
+    def join(self, strips, y):
+        """Stretch Metal1 strips to height y and join them with a Metal1 bar there."""
+        for strip in strips:
+            self.stretch(strip, y)
+        self.box("Metal1", min(s[0] for s in strips), y - 0.15, max(s[2] for s in strips), y + 0.15)
 
     def stitch(self, lower, upper, x0, y0, x1, y1):
         """Cut arrays joining every metal from lower to upper over one box."""
@@ -359,6 +369,19 @@ class Canvas:
         self.via(x, y, "Metal1", "Metal2")
         self.signal_pin(net, x, y - PAD / 2)
 
+    def gate_bar(self, gates, y, right=None):
+        """Join the gate fingers of a device with a poly bar centred at height y.
+
+        right carries the bar past the last finger, to a contact beyond the strips.
+        """
+        for gate in gates:
+            if y < gate[1]:
+                self.box("GatPoly", gate[0], y - 0.225, gate[2], gate[1])
+            else:
+                self.box("GatPoly", gate[0], gate[3], gate[2], y + 0.225)
+        end = gates[-1][2] if right is None else max(gates[-1][2], right)
+        self.box("GatPoly", gates[0][0], y - 0.225, end, y + 0.225)
+
     def gate_pin(self, net, x, y):
         """A signal pin on a poly contact."""
         self.contact(x, y)
@@ -406,6 +429,12 @@ def size(sub, name):
     device = cdl.find(sub, name)
     return {"w": f"{device.um('w'):.3f}u", "l": f"{device.um('l'):.3f}u",
             "ng": str(int(device.params.get("ng", 1)))}
+
+
+def finger(sub, name):
+    """Width of one gate finger of a MOS device of the CDL (um)."""
+    device = cdl.find(sub, name)
+    return device.um("w") / int(device.params.get("ng", 1))
 
 
 def check_fingers(sub, names, most, reason):

@@ -77,11 +77,8 @@ def main(cdl_path, out_path):
     y_pin = n2_drn[3] + 1.0
     box("Metal1", p2_drn[0], p2_drn[3] - 0.1, p2_drn[2], y_pin)
     canvas.landing("Y", centre(p2_drn), y_pin)
-    m5_gates = m5["poly"]
-    for gate in m5_gates:
-        box("GatPoly", gate[0], Y_GATE - 0.225, gate[2], gate[1])
-    box("GatPoly", m5_gates[0][0], Y_GATE - 0.225, m5_gates[-1][2], Y_GATE + 0.225)
-    gate_x = centre(m5_gates[0])
+    canvas.gate_bar(m5["poly"], Y_GATE)
+    gate_x = centre(m5["poly"][0])
     canvas.gate_contact(gate_x, Y_GATE)
     box("Metal1", p2_drn[0], Y_GATE - 0.15, gate_x, Y_GATE + 0.15)
 

@@ -34,6 +34,7 @@ class Cell:
 CELLS = {cell.name: cell for cell in (
     Cell("st_conventional", "inverting"),
     Cell("st_steyaert", "non-inverting"),
+    Cell("st_alsarawi", "inverting"),
 )}
 
 

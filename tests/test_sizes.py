@@ -62,3 +62,41 @@ def test_feedback_nmos_with_two_drains_fails():
 def test_second_finger_on_a_one_gate_column_fails():
     with pytest.raises(cdl.CdlError, match="M5 has ng=2 but must have one finger"):
         draw.check_fingers(subckt(2), ("M5",), 1, "the floorplan has one gate per column")
+
+
+# Fingers of st_alsarawi
+
+import st_alsarawi  # noqa: E402
+
+ALSARAWI = {"MM1": "sg13_hv_nmos", "MM2": "sg13_hv_pmos", "MM3": "sg13_hv_nmos",
+            "MM4": "sg13_hv_pmos", "MM5": "sg13_hv_nmos", "MM6": "sg13_hv_pmos"}
+
+
+def alsarawi(length=0.45, **fingers):
+    devices = {}
+    for name, model in ALSARAWI.items():
+        ng = fingers.get(name[1:], 1)
+        devices[name] = mos(model, 8.0 * ng, length, ng=ng)
+    return cdl.Subckt("st_alsarawi", ["A", "Y"], devices)
+
+
+@pytest.mark.parametrize("length, fingers", [(0.45, 1), (0.45, 8), (0.5, 7)])
+def test_feedback_pair_within_the_floorplan_passes(length, fingers):
+    st_alsarawi.check(alsarawi(length, M5=fingers, M6=fingers))
+
+
+@pytest.mark.parametrize("name", ["M5", "M6"])
+def test_ninth_feedback_finger_fails(name):
+    with pytest.raises(cdl.CdlError, match=f"st_alsarawi: {name} has ng=9 but must have at most 8 fingers"):
+        st_alsarawi.check(alsarawi(**{name: 9}))
+
+
+def test_eighth_feedback_finger_at_a_longer_gate_fails():
+    with pytest.raises(cdl.CdlError, match="M5 has ng=8 but must have at most 7 fingers, .* at l=0.50 um"):
+        st_alsarawi.check(alsarawi(0.5, M5=8))
+
+
+@pytest.mark.parametrize("name", ["M2", "M3"])
+def test_second_finger_in_an_alsarawi_column_fails(name):
+    with pytest.raises(cdl.CdlError, match=f"st_alsarawi: {name} has ng=2 but must have one finger"):
+        st_alsarawi.check(alsarawi(**{name: 2}))

@@ -15,9 +15,6 @@ X1 a y iovdd 0 0 0 st_conventional
 set num_threads=1
 foreach v 3.0 3.6
   foreach t -40 27 125 150
-    if ($v = 3.0) and ($t = 150)
-      continue
-    end
     alter Vio $v
     option temp=$t
     let half = $v/2

@@ -20,7 +20,9 @@ schematic_netlist() {
         echo "$cdl not found, run make netlist first" >&2
         exit 1
     fi
-    sed -e '/^R/d' -e 's/^MM/XM/' -e 's/ sub! / iovss /' -e 's/ well / iovdd /' "$cdl" > "$work/${cell}_sch.spice"
+    PYTHONPATH=$root python3 -c 'import sys
+from lumen_hyst.netlist import simulation_netlist
+sys.stdout.write(simulation_netlist(open(sys.argv[1]).read()))' "$cdl" > "$work/${cell}_sch.spice"
 }
 
 # V_HL, V_LH and dV_H of one deck on the drawn netlist and on edited copies
