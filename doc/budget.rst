@@ -48,28 +48,38 @@ The spec bench and the extractor fault were measured at commit c4e065a in the sa
      - 0.06 min
      - 3.4 s
 
-Liberty and signoff's re-simulation of it were measured at commit 71367fb, with ``python3 -m lumen_hyst.characterise`` (st_conventional at both CI corners, on eight workers) and ``signoff run signoff/receivers.toml --only logic,arcs``.
+The three receivers of group 1 were measured at commit b2a6329 in the same way, each on its own where the command allows it: ``python3 -m lumen_hyst.cli build --views-only CELL``, the characteriser's jobs of one cell at both CI corners on eight workers, and ``signoff sim signoff/receivers.toml CELL`` for the six bench runs of one cell (with the extraction they need). The per-cell costs are listed in the next table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15
+   :widths: 34 12 18 18 18
 
    * - Item, per unit
      - Target
-     - CPU
-     - Wall (8 cores)
+     - st_conventional
+     - st_steyaert
+     - st_alsarawi
+   * - Draw, extract and write views, one cell
+     - 1 min
+     - 0.17 min
+     - 0.17 min
+     - 0.19 min
    * - Liberty, one cell at one corner (49 points and the leakage)
      - 2 min
-     - 0.74 min
-     - 14 s
-   * - Logic and arc re-simulation by signoff, one cell at one corner
-     - 1 min
-     - 0.07 min
-     - 2.8 s
+     - 0.72 min
+     - 0.60 min
+     - 1.91 min
+   * - Spec bench run, one corner and temperature
+     - 5 s
+     - 3.2 s
+     - 2.6 s
+     - 6.5 s
+
+st_alsarawi costs the most to characterise and to bench, because ngspice takes small steps on its inner rails vn and vp, which move slowly through every edge. The signoff checks were measured once for all three cells together: ``signoff run signoff/receivers.toml --only drc,lvs,pex,lef,original`` took 0.83 core-min, or 0.28 min a cell, and ``--only logic,arcs`` took 0.45 core-min, or 0.08 min a cell at one corner. The whole of ``.ci/run`` on a clean clone at commit b2a6329, with an empty HOME, took 10.0 core-min and 191 s on eight cores.
 
 About 5 s of the draw step is spent reading the kit's IO GDS for the template's edge bands. The kit's DRC takes most of the sign-off time and runs on several threads.
 
-The whole of ``.ci/run`` on a clean clone at commit 71367fb, with an empty HOME, took 105 s on the same machine. Its steps are listed in the next table, as the script prints them.
+The steps of that run are listed in the next table, as the script prints them.
 
 .. list-table::
    :header-rows: 1
@@ -78,20 +88,20 @@ The whole of ``.ci/run`` on a clean clone at commit 71367fb, with an empty HOME,
    * - Step
      - Wall (8 cores)
    * - setup (Python package and test runner)
-     - 11 s
-   * - tests (226 cases)
+     - 10 s
+   * - tests (240 cases)
+     - 28 s
+   * - cells (draw, extract and write views of three cells)
      - 26 s
-   * - cells (draw, extract and write views of st_conventional)
-     - 11 s
-   * - characterise (signoff extract, Liberty at two corners, Verilog)
-     - 36 s
-   * - signoff run signoff/receivers.toml, with six bench runs and one fault copy
-     - 21 s
+   * - characterise (signoff extract, Liberty of three cells at two corners, Verilog)
+     - 89 s
+   * - signoff run signoff/receivers.toml, with 18 bench runs and two fault copies
+     - 38 s
 
 3. Projection for the first release
 ===================================
 
-The next table projects the first release from the counts of the plan. Items that are not built yet keep their target cost until they are measured.
+The next table projects the first release from the counts of the plan. Items that are not built yet keep their target cost until they are measured. The Liberty and bench costs of the receivers still to come are taken as the mean of the three measured ones.
 
 .. list-table::
    :header-rows: 1
@@ -103,24 +113,28 @@ The next table projects the first release from the counts of the plan. Items tha
      - Core-min
    * - Draw, extract and write views
      - 10 cells
-     - 0.20 min (measured)
-     - 2.0
+     - 0.19 min (measured)
+     - 1.9
    * - signoff drc, lvs, pex, lef, original
      - 10 cells and the ring segment
-     - 0.69 min (measured)
-     - 7.6
-   * - Liberty
-     - 8 logic cells times 2 corners
-     - 0.74 min (measured)
-     - 11.8
+     - 0.28 min (measured)
+     - 3.1
+   * - Liberty of the receivers
+     - 7 receivers times 2 corners
+     - 1.08 min (mean of three measured)
+     - 15.1
+   * - Liberty of out_core
+     - 2 corners
+     - 2 min (target)
+     - 4.0
    * - Spec bench run
      - 8 cells times 2 corners times 3 temperatures
-     - 3.2 s (measured)
-     - 2.6
+     - 4.1 s (mean of three measured)
+     - 3.3
    * - Logic and arc re-simulation by signoff
      - 8 cells times 2 corners
-     - 0.07 min (measured)
-     - 1.1
+     - 0.08 min (measured)
+     - 1.3
    * - Fault copies that redraw and simulate
      - 2
      - 3 min (target)
@@ -140,6 +154,6 @@ The next table projects the first release from the counts of the plan. Items tha
    * - Total
      -
      -
-     - 36.5
+     - 40.1
 
-With the margin of one third the total is 49 core-min, or 24 min on two cores, against the 60 minute limit. The Liberty measured here is for one six-transistor cell, and out_core, with its extra stages, will cost more. The ring segment is costed at one cell's sign-off, which its size will exceed, so it is measured when it is assembled.
+With the margin of one third the total is 54 core-min, or 27 min on two cores, against the 60 minute limit. The fault copy of st_steyaert runs inside every CI run already, but its cost was not separated from the rest of ``signoff run``, so both redrawing faults keep their target. The ring segment is costed at one cell's sign-off, which its size will exceed, so it is measured when it is assembled.

@@ -101,3 +101,76 @@ A second reading of the plan raised four cases, each checked with the shortest s
      - lv_stress is taken at the fastest transition of out_core's Liberty, whose index starts at the fastest edge the stress row allows, so the limit sets its own stimulus, and a receiver with a faster output edge is not covered.
      - Not simulated, because out_core is not drawn.
      - Not built yet. out_core's stress row in the pending list carries the rule: the fastest transition of its Liberty lies at or below the fastest extracted output edge of any receiver loaded by out_core, over all corners and temperatures, and lv_stress is run at that edge.
+
+3. Al-Sarawi over the process corners (R13)
+===========================================
+
+With the paper's α2 = 1.41 and α3 = 2, no α1 keeps V_HL at or below 2.0 V at sf, 3.6 V and -40 C while keeping V_LH at or above 0.8 V at fs, 3.0 V and 150 C. st_alsarawi was therefore sized with α2, α3 and the lengths free, against the worst V_HL and V_LH over all five process corners at 3.0 and 3.6 V from -40 to 150 C, with the swing at ss, 3.0 V and 150 C held at 0.983 or more. Screening runs on a transistor netlist of the cell (ad-hoc scripts, not kept in the repository) showed that large feedback devices narrow the spread only slowly, because M5 and M6 hold the inner rails about a threshold away from the supplies however wide they are. With every body on its rail, the best sizing found still missed one of the two levels by 10 mV or more, over widths of 1 to 20 um for M1 to M4 and 4 to 142 um for M5 and M6, and lengths of 0.45 to 2 um for M1 to M4 and 0.45 to 5 um for M5 and M6.
+
+The window was closed by placing M2 and M4 in an n-well of their own, tied to vp. Their threshold then no longer rises with the drop across M6, and V_LH rises by about 60 mV at fs, 3.0 V, while V_HL, set with vp at the rail, does not move. The drawn sizes are M1 = M3 = 5/0.45 um, M2 = M4 = 2.5/0.45 um, M5 = M6 = 64/0.45 um in eight fingers. With KP_p/KP_n = 0.395 for sg13_hv devices at L = 0.45 um, tt and 27 C (``benches/review/run_case6.sh``), these give α1 = 0.444, α2 = 3.58 and α3 = 5.06. V_HO lies at 1.35 V at tt, 3.3 V and 27 C, below half of iovdd, because V_HL at 3.6 V is the binding edge.
+
+The corner run is ``benches/review/run_case2.sh st_alsarawi``, which runs every process corner at 3.0 and 3.6 V and at -40, 27, 125 and 150 C, on the schematic and on the netlist of ``signoff extract``. At commit b2a6329 both netlists gave the same figures to 0.1 mV. The worst of each supply and process corner is listed in the next table. Every worst V_HL and V_LH lies at -40 C and every least hysteresis at 150 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 19 19 19
+
+   * - Corner
+     - iovdd
+     - Highest V_HL (V)
+     - Lowest V_LH (V)
+     - Least ΔV_H (V)
+   * - tt
+     - 3.0 V
+     - 1.676
+     - 0.881
+     - 0.655
+   * - tt
+     - 3.6 V
+     - 1.856
+     - 1.013
+     - 0.696
+   * - ss
+     - 3.0 V
+     - 1.753
+     - 0.905
+     - 0.711
+   * - ss
+     - 3.6 V
+     - 1.940
+     - 1.037
+     - 0.759
+   * - ff
+     - 3.0 V
+     - 1.596
+     - 0.858
+     - 0.594
+   * - ff
+     - 3.6 V
+     - 1.772
+     - 0.990
+     - 0.630
+   * - sf
+     - 3.0 V
+     - 1.742
+     - 0.927
+     - 0.675
+   * - sf
+     - 3.6 V
+     - 1.929
+     - 1.063
+     - 0.719
+   * - fs
+     - 3.0 V
+     - 1.609
+     - 0.836
+     - 0.633
+   * - fs
+     - 3.6 V
+     - 1.783
+     - 1.014
+     - 0.672
+
+The worst V_HL is 1.940 V at ss, 3.6 V and -40 C, 60 mV inside the 2.0 V level, and the worst V_LH is 0.836 V at fs, 3.0 V and -40 C, 36 mV inside the 0.8 V level. The two points named in the plan are not the worst ones for this sizing: V_HL at sf, 3.6 V and -40 C is 1.929 V, and V_LH at fs, 3.0 V and 150 C is 0.875 V. The swing at ss, 3.0 V and 150 C was 0.986 in the screening runs, and the swing over all corners is left to ``make corners``, which is not written yet.
+
+The inner node vn rests on the subthreshold current of M5 while Y is high, so a threshold might depend on how long A dwells at a rail. ``benches/review/run_case8.sh`` holds A at each rail for 1 us to 10 ms before each 100 us edge, at tt and 3.3 V, at -40, 27 and 125 C, on the schematic and the extracted netlist. At commit b2a6329 no threshold moved by more than 4 mV with the dwell, which is the scatter of the transient itself, and the ramp gap of the spec bench stays at 3.6 mV or less. M3 ties vcn to vn while Y is high, so at the switching point vn is set by the current of M1 through M5 in strong inversion, not by its resting level.

@@ -38,6 +38,7 @@ The cells drawn so far are listed in the next table.
 |---|---|---|---|
 | st_conventional | conventional six-transistor trigger (thesis, Section 6.1) | inverting | 20 um |
 | st_steyaert | Steyaert trigger (paper, Section 2.2), two inverters with a feedback NMOS from the inner node to iovss | non-inverting | 20 um |
+| st_alsarawi | Al-Sarawi low-power trigger (paper, Section 2.4), input pair on the inner rails vn and vp, PMOS pair in an n-well on vp | inverting | 20 um |
 
 Every cell is 180 um tall on sg13g2_ioSite and one receiver width wide, so that any receiver can replace another in the ring. The supply rails of sg13g2_Filler200 cross the whole cell on Metal3 to TopMetal2, and the kit's guard bands are continued at both sides and tied to their rails. A and Y are Metal2 pins that run to the top edge with a Metal3 stub, as p2c and padres of the kit's pad cells do.
 
@@ -58,7 +59,7 @@ The thresholds come from lumen_hyst/thresholds.py, which names them by the direc
 
 The quiescent current at 27 C and below is a few pA, where the 1 mOhm tie between iovss and vss in the extracted netlist limits the numerical accuracy. On the schematic netlist at tt and 27 C, that tie moved the current with A high from 2.12 to 2.69 pA. The figure is reported for comparison and gates nothing.
 
-The figures of the receivers after extraction are listed in the next table. They come from `.ci/run` on a clean clone at commit 2bfece0, as the post script printed them in build/signoff/receivers/spec. Every locked row is met with margin. The least input margin of st_conventional is V_LH at the slow corner and -40 C, 0.199 V above the 0.8 V input-low level, and that of st_steyaert is the same point at 0.178 V.
+The figures of the receivers after extraction are listed in the next table. The rows of st_conventional and st_steyaert come from `.ci/run` on a clean clone at commit 2bfece0, and those of st_alsarawi from `signoff run signoff/receivers.toml` at commit b2a6329, as the post script printed them in build/signoff/receivers/spec. Every locked row is met with margin. The least input margin of each cell is V_LH at the slow corner and -40 C: 0.199 V above the 0.8 V input-low level for st_conventional, 0.178 V for st_steyaert and 0.105 V for st_alsarawi.
 
 | Cell | Corner | Temp (C) | V_HL (V) | V_LH (V) | ΔV_H (V) | V_HO (V) | Ramp gap (mV) | Swing | iq |
 |---|---|---|---|---|---|---|---|---|---|
@@ -74,10 +75,18 @@ The figures of the receivers after extraction are listed in the next table. They
 | st_steyaert | slow, 3.0 V | -40 | 1.417 | 0.978 | 0.440 | 1.197 | 0.9 | 0.9952 | 0.01 pA |
 | st_steyaert | slow, 3.0 V | 27 | 1.448 | 0.995 | 0.454 | 1.221 | 0.6 | 0.9943 | 0.19 pA |
 | st_steyaert | slow, 3.0 V | 125 | 1.495 | 1.038 | 0.458 | 1.266 | 0.5 | 0.9927 | 163 pA |
+| st_alsarawi | typ, 3.3 V | -40 | 1.769 | 0.947 | 0.823 | 1.358 | 0.3 | 0.9937 | 0.03 pA |
+| st_alsarawi | typ, 3.3 V | 27 | 1.741 | 0.962 | 0.780 | 1.351 | 1.9 | 0.9927 | 0.8 pA |
+| st_alsarawi | typ, 3.3 V | 125 | 1.689 | 0.989 | 0.701 | 1.339 | 3.6 | 0.9911 | 252 pA |
+| st_alsarawi | slow, 3.0 V | -40 | 1.753 | 0.905 | 0.849 | 1.329 | 3.1 | 0.9905 | 0.01 pA |
+| st_alsarawi | slow, 3.0 V | 27 | 1.723 | 0.915 | 0.809 | 1.319 | 3.3 | 0.9892 | 0.11 pA |
+| st_alsarawi | slow, 3.0 V | 125 | 1.667 | 0.934 | 0.734 | 1.300 | 3.1 | 0.9870 | 76 pA |
+
+st_alsarawi rests its input pair on the inner rails vn and vp, which the diode-connected M5 and M6 hold about a threshold away from the supplies. This gives it the largest hysteresis of the three and also the widest spread of its thresholds over process, supply and temperature, so its sizing is set by the input levels at the extremes of the process corners rather than by the hysteresis. Its design is described in doc/design_review.rst under R13.
 
 st_steyaert is non-inverting, so its V_HL is the paper's V_LH and its V_LH the paper's V_HL. Its first inverter (M1 2.5 um, M2 8 um) sets V_HL, and the feedback NMOS M5 (1.2 um) pulls the inner node v1 down while Y is high and so lowers V_LH. `benches/review/run_case2.sh st_steyaert` at commit 2bfece0 runs all five process corners at 3.0 and 3.6 V from -40 to 150 C on the schematic and on the extracted netlist. Both give a worst V_HL of 1.859 V (sf, 3.6 V, 150 C), a worst V_LH of 0.905 V (fs, 3.0 V, -40 C) and a least hysteresis of 0.402 V (sf, 3.0 V, -40 C).
 
-The project adds its own hysteresis floor to each receiver, above the specification's 0.25 V, so that a weakened feedback path cannot pass. For st_conventional the floor is 0.45 V. `benches/review/run_case4.sh` at commit c4e065a, on the schematic at tt, 3.3 V and 27 C, gives 0.532 V for the cell as drawn, 0.312 V without the feedback NMOS M3, 0.415 V with M3 at half width, 0.186 V without the feedback PMOS M6 and 0.393 V with M6 at half width. Over all five process corners at 3.0 and 3.6 V the drawn cell keeps at least 0.479 V (doc/design_review.rst, case C2). For st_steyaert the floor is 0.37 V. `benches/review/run_case5.sh` at commit 2bfece0, on the schematic at tt, 3.3 V and 27 C, gives 0.460 V as drawn, 0.338 V with M5 at three quarters of its width, 0.220 V at half width and none without M5, against the least of 0.402 V over the process corners above.
+The project adds its own hysteresis floor to each receiver, above the specification's 0.25 V, so that a weakened feedback path cannot pass. For st_conventional the floor is 0.45 V. `benches/review/run_case4.sh` at commit c4e065a, on the schematic at tt, 3.3 V and 27 C, gives 0.532 V for the cell as drawn, 0.312 V without the feedback NMOS M3, 0.415 V with M3 at half width, 0.186 V without the feedback PMOS M6 and 0.393 V with M6 at half width. Over all five process corners at 3.0 and 3.6 V the drawn cell keeps at least 0.479 V (doc/design_review.rst, case C2). For st_steyaert the floor is 0.37 V. `benches/review/run_case5.sh` at commit 2bfece0, on the schematic at tt, 3.3 V and 27 C, gives 0.460 V as drawn, 0.338 V with M5 at three quarters of its width, 0.220 V at half width and none without M5, against the least of 0.402 V over the process corners above. For st_alsarawi the floor is 0.55 V. `benches/review/run_case7.sh` at commit b2a6329, on the schematic at tt and 3.3 V, gives 0.780 V as drawn at 27 C and 0.701 V at 125 C. With vp shorted to iovdd it gives 0.594 and 0.532 V, and with vn shorted to iovss 0.157 and 0.137 V. Without M3 or M4 the cell has no hysteresis at all. Weakening or strengthening M5 or M6 fourfold moves the hysteresis by less than 0.1 V, so no such fault is caught by a floor. Over all process corners the drawn cell keeps at least 0.594 V (doc/design_review.rst, R13).
 
 The figures that signoff takes from the post script are checked against a second measurement in tests/test_bench_agreement.py, on the schematic at ss, 3.0 V and 125 C. At commit c4e065a the DC thresholds lay within 1.0 mV of those that ngspice's own measure finds on the 100 us ramp, the swing shortfall from 1.0 within 0.2 % of a hand calculation from the on-resistance of single devices at 10 uA, and the quiescent current with A low within 0.4 % of the summed off currents of M1 and M6. The test allows 5 mV and 5 %, well inside a swapped edge (0.52 V) or a factor of 2.
 
