@@ -5,7 +5,7 @@
 CELLS   := $(filter $(basename $(notdir $(wildcard layout/*.py))),$(basename $(notdir $(wildcard schem/*.sch))))
 SETUP   := build/.setup
 LUMEN   := python3 -m lumen_hyst.cli
-SIGNOFF := signoff run signoff/receivers.toml
+CONFIGS := signoff/receivers.toml signoff/out_core.toml
 
 .PHONY: all setup netlist cells ci-cells characterise views signoff test clean
 
@@ -28,10 +28,14 @@ cells: $(SETUP)
 ci-cells: $(SETUP)
 	$(LUMEN) build --views-only $(CELLS)
 
-# Liberty and Verilog from the netlists that signoff extracts from the layouts
+# Liberty and Verilog from the netlists that signoff extracts from the layouts;
+# out_core's fastest transition follows the receivers' fastest edge into it
 characterise: $(SETUP)
 	signoff extract signoff/receivers.toml
+	signoff extract signoff/out_core.toml
 	$(LUMEN) characterise
+	$(LUMEN) edges
+	$(LUMEN) characterise --config signoff/out_core.toml
 
 views:
 	mkdir -p lef verilog
@@ -41,9 +45,8 @@ views:
 	cp build/verilog/*.v verilog/
 
 signoff: $(SETUP)
-	$(SIGNOFF)
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: $(SETUP)
 	python3 -m pytest -q

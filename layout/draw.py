@@ -185,6 +185,10 @@ class Canvas:
             self.stretch(strip, y)
         self.box("Metal1", min(s[0] for s in strips), y - 0.15, max(s[2] for s in strips), y + 0.15)
 
+    def join_drains(self, p_drain, n_drain):
+        """Join a PMOS drain strip to the NMOS drain strip above it."""
+        self.box("Metal1", p_drain[0], p_drain[3] - 0.1, p_drain[2], n_drain[1] + 0.1)
+
     def stitch(self, lower, upper, x0, y0, x1, y1):
         """Cut arrays joining every metal from lower to upper over one box."""
         first, last = STACK.index(lower), STACK.index(upper)
@@ -387,6 +391,16 @@ class Canvas:
         self.contact(x, y)
         self.landing(net, x, y)
 
+    def stub(self, gate, x, y, reach=0.15):
+        """A poly stub at height y from a contact at x, left of a gate finger, across it."""
+        self.box("GatPoly", x - reach, y - 0.225, gate[2], y + 0.225)
+
+    def feed(self, x, y, rail):
+        """A via stack at (x, y) up to the layer of rail, carried on that layer into it."""
+        self.via(x, y, "Metal1", rail.layer)
+        edge = rail.y0 + PAD if rail.y0 > y else rail.y1 - PAD
+        self.box(rail.layer, x - PAD / 2, y, x + PAD / 2, edge)
+
     def write(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
@@ -424,11 +438,27 @@ def start(cell, cdl_path):
     return cdl.read(cdl_path, cell), Canvas(cell, tpl.load())
 
 
+PCELLS = {
+    "sg13_hv_nmos": "nmosHV",
+    "sg13_hv_pmos": "pmosHV",
+    "sg13_lv_nmos": "nmos",
+    "sg13_lv_pmos": "pmos",
+}
+
+
 def size(sub, name):
     """PCell parameters that draw a MOS device of the CDL."""
     device = cdl.find(sub, name)
     return {"w": f"{device.um('w'):.3f}u", "l": f"{device.um('l'):.3f}u",
             "ng": str(int(device.params.get("ng", 1)))}
+
+
+def mos(canvas, sub, name, x, y):
+    """A MOS device of the CDL, drawn with the PCell of its model."""
+    device = cdl.find(sub, name)
+    if device.model not in PCELLS:
+        raise cdl.CdlError(f"{sub.name}: {name} is a {device.model}, which has no PCell here")
+    return canvas.pcell(PCELLS[device.model], size(sub, name), x, y)
 
 
 def finger(sub, name):
@@ -452,8 +482,8 @@ def columns(canvas, sub, lefts, names, p_bottom, n_bottom):
     """A PMOS under an NMOS in each column, both gates on one poly line."""
     pmos, nmos = [], []
     for x, (p_name, n_name) in zip(lefts, names):
-        p = canvas.pcell("pmosHV", size(sub, p_name), x, p_bottom)
-        n = canvas.pcell("nmosHV", size(sub, n_name), x, n_bottom)
+        p = mos(canvas, sub, p_name, x, p_bottom)
+        n = mos(canvas, sub, n_name, x, n_bottom)
         gate_p, gate_n = p["poly"][0], n["poly"][0]
         canvas.box("GatPoly", gate_p[0], gate_p[3], gate_p[2], gate_n[1])
         pmos.append(p)
@@ -482,6 +512,20 @@ def tie_tap(canvas, tap_cell, upper="Metal3"):
 def rail_above(template, net, y):
     """The lowest Metal3 rail of net that starts above y."""
     return min((r for r in template.rails_of(net, "Metal3") if r.y0 > y), key=lambda r: r.y0)
+
+
+def gap_below(template, layer, y):
+    """The span of layer free of rails that ends nearest at or below height y."""
+    spans = sorted((r.y0, r.y1) for r in template.rails if r.layer == layer)
+    gap = None
+    reached = 0.0
+    for y0, y1 in spans:
+        if reached < y0 <= y + 1e-6:
+            gap = (reached, y0)
+        reached = max(reached, y1)
+    if gap is None:
+        raise tpl.TemplateError(f"no gap between {layer} rails below y = {y:.3f} um")
+    return gap
 
 
 def frame(canvas, sub):

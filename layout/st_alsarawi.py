@@ -78,8 +78,8 @@ def main(cdl_path, out_path):
 
     # devices
     pmos, nmos = draw.columns(canvas, sub, COLUMNS, (("M2", "M1"), ("M4", "M3")), p_bottom, n_bottom)
-    m6 = canvas.pcell("pmosHV", draw.size(sub, "M6"), FEEDBACK_X, m6_top - draw.finger(sub, "M6"))
-    m5 = canvas.pcell("nmosHV", draw.size(sub, "M5"), FEEDBACK_X, m5_bottom)
+    m6 = draw.mos(canvas, sub, "M6", FEEDBACK_X, m6_top - draw.finger(sub, "M6"))
+    m5 = draw.mos(canvas, sub, "M5", FEEDBACK_X, m5_bottom)
     m6_activ, m5_activ = m6["activ"][0], m5["activ"][0]
 
     iovdd_rail = max(tmpl.rails_of("iovdd", "Metal3"), key=lambda r: r.y1)
@@ -98,7 +98,7 @@ def main(cdl_path, out_path):
 
     # input A: stub off the input gate, Metal2 to the top edge
     gate_a, gate_y = (p["poly"][0] for p in pmos)
-    box("GatPoly", A_X - 0.225, GAP_Y - 0.225, gate_a[2], GAP_Y + 0.225)
+    canvas.stub(gate_a, A_X, GAP_Y, reach=0.225)
     canvas.gate_pin("A", A_X, GAP_Y)
 
     # output Y: M2 and M1 drains, gates of M4 and M3
@@ -106,9 +106,9 @@ def main(cdl_path, out_path):
     a_n_src, a_n_drn = strips(nmos[0])
     b_p_src, b_p_drn = strips(pmos[1])
     b_n_src, b_n_drn = strips(nmos[1])
-    box("Metal1", a_p_drn[0], a_p_drn[3] - 0.1, a_p_drn[2], a_n_drn[1] + 0.1)
+    canvas.join_drains(a_p_drn, a_n_drn)
     x_gate = b_p_drn[0] - Y_CONTACT_SHIFT
-    box("GatPoly", x_gate - 0.15, GAP_Y - 0.225, gate_y[2], GAP_Y + 0.225)
+    canvas.stub(gate_y, x_gate, GAP_Y)
     canvas.gate_contact(x_gate, GAP_Y)
     box("Metal1", a_p_drn[0], GAP_Y - 0.15, x_gate, GAP_Y + 0.15)
 
@@ -119,7 +119,7 @@ def main(cdl_path, out_path):
     canvas.signal_pin("Y", Y_X, GAP_Y - 0.145)
 
     # net vcn: M4 and M3 drains, gates of M6 and M5 on a Metal2 riser
-    box("Metal1", b_p_drn[0], b_p_drn[3] - 0.1, b_p_drn[2], b_n_drn[1] + 0.1)
+    canvas.join_drains(b_p_drn, b_n_drn)
     box("Metal1", b_p_drn[0], GAP_Y - 0.15, VCN_X, GAP_Y + 0.15)
     canvas.via(VCN_X, GAP_Y, "Metal1", "Metal2")
     gate_to_vcn(canvas, m6, y_m6_gate)

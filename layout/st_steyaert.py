@@ -38,7 +38,7 @@ def main(cdl_path, out_path):
 
     # devices: each inverter's PMOS and NMOS share one poly line
     pmos, nmos = draw.columns(canvas, sub, COLUMNS, (("M2", "M1"), ("M4", "M3")), P_BOTTOM, N_BOTTOM)
-    m5 = canvas.pcell("nmosHV", draw.size(sub, "M5"), COLUMNS[2], N_BOTTOM)
+    m5 = draw.mos(canvas, sub, "M5", COLUMNS[2], N_BOTTOM)
 
     p_top = max(p["activ"][0][3] for p in pmos)
     y_ss = draw.rail_above(canvas.template, "iovss", P_BOTTOM).y0 + 1.6
@@ -53,9 +53,9 @@ def main(cdl_path, out_path):
 
     # stubs out to the input and v1 contacts
     gate_a, gate_v1 = (p["poly"][0] for p in pmos)
-    box("GatPoly", A_X - 0.225, BRIDGE, gate_a[2], BRIDGE + 0.45)
-    box("GatPoly", V1_X - 0.15, BRIDGE, gate_v1[2], BRIDGE + 0.45)
     y_bridge = BRIDGE + 0.225
+    canvas.stub(gate_a, A_X, y_bridge, reach=0.225)
+    canvas.stub(gate_v1, V1_X, y_bridge)
 
     # input A: contact on its stub, Metal2 to the top edge
     canvas.gate_pin("A", A_X, y_bridge)
@@ -63,7 +63,7 @@ def main(cdl_path, out_path):
     # net v1: M2 and M1 drains, gates of M4 and M3
     p1_src, p1_drn = strips(pmos[0])
     n1_src, n1_drn = strips(nmos[0])
-    box("Metal1", p1_drn[0], p1_drn[3] - 0.1, p1_drn[2], n1_drn[1] + 0.1)
+    canvas.join_drains(p1_drn, n1_drn)
     canvas.gate_contact(V1_X, y_bridge)
     box("Metal1", p1_drn[0], y_bridge - 0.15, V1_X, y_bridge + 0.15)
 

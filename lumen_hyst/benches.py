@@ -12,8 +12,9 @@ import re
 import sys
 from pathlib import Path
 
+from . import stress
 from .cells import CellError, cell
-from .thresholds import ThresholdError, from_files
+from .thresholds import ThresholdError, from_files, read_columns
 
 DC_FILES = ("dc_up.txt", "dc_down.txt")
 RAMP_FILE = "ramp.txt"
@@ -21,6 +22,14 @@ LEVELS_FILE = "levels.txt"
 
 # Operating points the deck writes, one "name value" a line
 LEVELS = ("supply", "voh", "vol", "iq_low", "iq_high")
+CORE_LEVELS = ("supply", "voh", "vol")
+
+# Thin-oxide driver of out_core in each drive: stimulus, and the drain, gate,
+# source and bulk of its NMOS and PMOS
+DRIVES = {
+    "pulse.txt": ("v(a)", "v(xdut.tg)", "v(y)"),
+    "receiver.txt": ("v(ry)", "v(xrxc.tg)", "v(yr)"),
+}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -29,7 +38,7 @@ class BenchError(Exception):
     pass
 
 
-def read_levels(path):
+def read_levels(path, required=LEVELS):
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path}: operating points not found")
@@ -38,12 +47,12 @@ def read_levels(path):
         if not line.strip():
             continue
         match = re.fullmatch(rf"\s*([a-z_]+)\s+({NUMBER})\s*", line)
-        if not match or match.group(1) not in LEVELS:
+        if not match or match.group(1) not in required:
             raise BenchError(f"{path}:{number}: unparsed line '{line.strip()}'")
         if match.group(1) in values:
             raise BenchError(f"{path}:{number}: {match.group(1)} given twice")
         values[match.group(1)] = float(match.group(2))
-    missing = [name for name in LEVELS if name not in values]
+    missing = [name for name in required if name not in values]
     if missing:
         raise BenchError(f"{path}: no {', '.join(missing)}")
     return values
@@ -79,6 +88,32 @@ def receiver_figures(run_dir, supply, rail, sense):
     return figures
 
 
+def thin_devices(gate, drain):
+    return {
+        "thin NMOS": (drain, gate, "0", "0"),
+        "thin PMOS": (drain, gate, "v(vdd)", "v(vdd)"),
+    }
+
+
+def core_figures(run_dir):
+    """Swing and thin-oxide stress of out_core."""
+    run_dir = Path(run_dir)
+    levels = read_levels(run_dir / LEVELS_FILE, CORE_LEVELS)
+    figures = {"swing": swing(levels["voh"], levels["vol"], levels["supply"])}
+
+    peaks = {}
+    for name, (stimulus, gate, drain) in DRIVES.items():
+        names = ["time", stimulus, gate, drain, "v(vdd)"]
+        columns = read_columns(run_dir / name, names)
+        drive = Path(name).stem
+        peaks[drive] = stress.edge_peaks(columns["time"], columns, thin_devices(gate, drain), stimulus)
+    for drive, (rising, falling) in peaks.items():
+        figures[f"lv_stress_{drive}_rise"] = rising.volts
+        figures[f"lv_stress_{drive}_fall"] = falling.volts
+    figures["lv_stress"] = max(p.volts for pair in peaks.values() for p in pair)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m lumen_hyst.benches",
@@ -95,8 +130,12 @@ def main(argv=None):
         print("benches: no run folder: give --dir or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        figures = receiver_figures(run_dir, args.supply, args.rail, cell(args.cell).sense)
-    except (BenchError, CellError, ThresholdError) as error:
+        info = cell(args.cell)
+        if info.driven_by_receivers:
+            figures = core_figures(run_dir)
+        else:
+            figures = receiver_figures(run_dir, args.supply, args.rail, info.sense)
+    except (BenchError, CellError, ThresholdError, stress.StressError) as error:
         print(f"benches: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -11,12 +11,16 @@ class CellError(Exception):
 
 @dataclass(frozen=True)
 class Cell:
+    """power and ground are the output's supplies, input_power and input_ground the input's."""
     name: str
     sense: str
     input: str = "A"
     output: str = "Y"
     power: str = "iovdd"
     ground: str = "iovss"
+    input_power: str = "iovdd"
+    input_ground: str = "iovss"
+    driven_by_receivers: bool = False
 
     @property
     def inverting(self):
@@ -35,7 +39,10 @@ CELLS = {cell.name: cell for cell in (
     Cell("st_conventional", "inverting"),
     Cell("st_steyaert", "non-inverting"),
     Cell("st_alsarawi", "inverting"),
+    Cell("out_core", "non-inverting", power="vdd", ground="vss", driven_by_receivers=True),
 )}
+
+RECEIVERS = [name for name in CELLS if name.startswith("st_")]
 
 
 def cell(name):

@@ -243,20 +243,22 @@ def measure_point(job, waves, slew, load):
         if abs(final - rail) > SETTLED * supply:
             raise CharacteriseError(f"{job.label}: output at {final:.4g} V at the end of the "
                                     f"{name} edge ({slew} ns, {load} pF), not settled at {rail:.4g} V")
-        energy = 0.0
+        # energy from each supply, less its leakage, and less the load's C V^2 on a rising output
+        state = "low" if rising_in else "high"
+        energies = {}
         for port, volts in job.supplies().items():
             if port in job.entry.ports and volts:
-                energy -= volts * integral(times, vector(waves, f"i(V{port})"), start, end)
-        state = "low" if rising_in else "high"
-        energy -= job.leakage[state]["total"] * (end - start)
+                energies[port] = (-volts * integral(times, vector(waves, f"i(V{port})"), start, end)
+                                  - job.leakage[state][port] * (end - start))
         if out_rises:
-            energy -= load * 1e-12 * supply ** 2
+            energies[job.cell.power] -= load * 1e-12 * supply ** 2
         charge = -integral(times, vector(waves, f"i(V{job.cell.input})"), start, end)
         result[name] = {
             "delay": delay(times, stimulus, response, (half_in, supply / 2), rising_in,
                            out_rises, start, end),
             "transition": transition(times, response, supply, out_rises, start, end),
-            "energy": energy,
+            "energy": sum(energies.values()),
+            "energies": energies,
             "capacitance": abs(charge) / swing,
             "out_rises": out_rises,
         }
@@ -382,6 +384,27 @@ def characterise(jobs, workers, progress=print):
 # Command
 # -----------------------------------------------------------------------------
 
+def slews_from(first):
+    """Base transitions from first up to the last base transition, evenly spaced in log."""
+    last = BASE_SLEWS[-1]
+    if not 0 < first < last:
+        raise CharacteriseError(f"a first transition of {first} ns does not lie below {last} ns")
+    count = len(BASE_SLEWS)
+    ratio = (last / first) ** (1 / (count - 1))
+    inner = [float(f"{first * ratio ** k:.3g}") for k in range(1, count - 1)]
+    return [first] + inner + [last]
+
+
+def receiver_edge():
+    """Fastest receiver output edge at out_core's input, from the table of lumen-hyst edges."""
+    from . import edges
+
+    try:
+        return edges.fastest(edges.read_table(edges.TABLE))
+    except edges.EdgeError as error:
+        raise CharacteriseError(str(error)) from None
+
+
 def make_jobs(config, cells=None):
     jobs = []
     for entry in config.cells:
@@ -394,8 +417,11 @@ def make_jobs(config, cells=None):
         netlist = EXTRACTED / f"{entry.name}.spice"
         if not netlist.is_file():
             raise CharacteriseError(f"{netlist} not found; run signoff extract {config.path} first")
+        slews = list(BASE_SLEWS)
+        if info.driven_by_receivers:
+            slews = slews_from(receiver_edge())
         for corner in config.corners:
-            jobs.append(Job(info, entry, corner, netlist))
+            jobs.append(Job(info, entry, corner, netlist, slews=list(slews)))
     unknown = sorted(set(cells or []) - {entry.name for entry in config.cells})
     if unknown:
         raise CharacteriseError(f"cells not in {config.path}: {', '.join(unknown)}")

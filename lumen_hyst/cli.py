@@ -8,6 +8,7 @@ COMMANDS = {
     "netlist": "lumen_hyst.netlist",
     "build": "lumen_hyst.build",
     "characterise": "lumen_hyst.characterise",
+    "edges": "lumen_hyst.edges",
 }
 
 

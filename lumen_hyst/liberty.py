@@ -57,8 +57,12 @@ def edge_of(job, output_rises):
     return "in_fall" if job.cell.inverting == output_rises else "in_rise"
 
 
-def table(job, group, template, edge, figure, scale):
-    rows = [", ".join(number(job.points[(s, l)][edge][figure] / scale) for l in job.loads)
+def table(job, group, template, edge, figure, scale, port=None):
+    """One table over the grid; port picks one supply's share of a per-supply figure."""
+    def value(point):
+        return point[edge][figure] if port is None else point[edge][figure][port]
+
+    rows = [", ".join(number(value(job.points[(s, l)]) / scale) for l in job.loads)
             for s in job.slews]
     body = ", \\\n".join(f'            "{row}"' for row in rows)
     return [
@@ -176,8 +180,8 @@ def cell_group(job, area):
     lines += [
         f"    pin ({info.input}) {{",
         "      direction : input;",
-        f"      related_power_pin : {info.power};",
-        f"      related_ground_pin : {info.ground};",
+        f"      related_power_pin : {info.input_power};",
+        f"      related_ground_pin : {info.input_ground};",
         f"      max_transition : {number(max(job.slews))};",
         f"      capacitance : {number((cap_rise[0] + cap_fall[0]) / 2)};",
         f"      rise_capacitance : {number(cap_rise[0])};",
@@ -200,16 +204,23 @@ def cell_group(job, area):
     lines += table(job, "rise_transition", delay_template, rise, "transition", TIME)
     lines += table(job, "cell_fall", delay_template, fall, "delay", TIME)
     lines += table(job, "fall_transition", delay_template, fall, "transition", TIME)
-    lines += [
-        "      }",
-        "      internal_power () {",
-        f'        related_pin : "{info.input}";',
-        f"        related_pg_pin : {info.power};",
-    ]
-    lines += table(job, "rise_power", energy_template, rise, "energy", ENERGY)
-    lines += table(job, "fall_power", energy_template, fall, "energy", ENERGY)
-    lines += ["      }", "    }", "  }"]
+    lines.append("      }")
+    for port in powers(job):
+        lines += [
+            "      internal_power () {",
+            f'        related_pin : "{info.input}";',
+            f"        related_pg_pin : {port};",
+        ]
+        lines += table(job, "rise_power", energy_template, rise, "energies", ENERGY, port)
+        lines += table(job, "fall_power", energy_template, fall, "energies", ENERGY, port)
+        lines.append("      }")
+    lines += ["    }", "  }"]
     return lines
+
+
+def powers(job):
+    """Supplies above ground, each with an internal energy table of its own."""
+    return [port for port, volts in job.supplies().items() if volts > 0 and port in job.entry.ports]
 
 
 def write_library(config_name, corner, jobs, out_dir, lef_dir=BUILD / "lef"):

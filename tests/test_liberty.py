@@ -24,7 +24,12 @@ def job(sense="inverting", rise_in=None, fall_in=None, name="st_made_up", proces
     corner = Corner("typ", process, 3.3, 27.0, {"vcore": 1.2}, ["build/lib/receivers/typ/*.lib"])
     made = Job(Cell(name, sense), CellEntry(name, PORTS, BIAS), corner, None,
                slews=list(SLEWS), loads=list(LOADS))
-    made.points = {(s, l): {"in_rise": dict(rise_in), "in_fall": dict(fall_in)} for s in SLEWS for l in LOADS}
+    def edge(figures):
+        # the energy splits nine to one between iovdd and vdd
+        energy = figures["energy"]
+        return {**figures, "energies": {"iovdd": 0.9 * energy, "vdd": 0.1 * energy}}
+
+    made.points = {(s, l): {"in_rise": edge(rise_in), "in_fall": edge(fall_in)} for s in SLEWS for l in LOADS}
     made.leakage = {"low": {"iovdd": 4e-12, "vdd": 0.0, "total": 4e-12},
                     "high": {"iovdd": 2e-12, "vdd": 0.0, "total": 2e-12}}
     return made
@@ -34,7 +39,7 @@ def job(sense="inverting", rise_in=None, fall_in=None, name="st_made_up", proces
 def lef_dir(tmp_path):
     folder = tmp_path / "lef"
     folder.mkdir()
-    for name in ("st_made_up", "st_other"):
+    for name in ("st_made_up", "st_other", "out_core"):
         (folder / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 20.000 BY 180.000 ;\nEND {name}\n")
     return folder
 
@@ -63,8 +68,8 @@ def test_output_edges_come_from_the_right_input_edge(tmp_path, lef_dir, sense, r
     assert first_value(text, "cell_fall") == pytest.approx(edge[fall_from]["delay"] * 1e9)
     assert first_value(text, "rise_transition") == pytest.approx(edge[rise_from]["transition"] * 1e9)
     assert first_value(text, "fall_transition") == pytest.approx(edge[fall_from]["transition"] * 1e9)
-    assert first_value(text, "rise_power") == pytest.approx(edge[rise_from]["energy"] * 1e12)
-    assert first_value(text, "fall_power") == pytest.approx(edge[fall_from]["energy"] * 1e12)
+    assert first_value(text, "rise_power") == pytest.approx(0.9 * edge[rise_from]["energy"] * 1e12)
+    assert first_value(text, "fall_power") == pytest.approx(0.9 * edge[fall_from]["energy"] * 1e12)
     function = '"!A"' if sense == "inverting" else '"A"'
     assert f"function : {function};" in text
     unate = "negative_unate" if sense == "inverting" else "positive_unate"
@@ -91,6 +96,23 @@ def test_tables_run_along_transition_then_load(tmp_path, lef_dir):
 
 
 # Units and pins
+
+def test_energy_of_each_supply_in_its_own_group(tmp_path, lef_dir):
+    text = written(tmp_path, lef_dir, [job()])
+    groups = re.findall(r"internal_power \(\) {\s+related_pin : \"A\";\s+related_pg_pin : (\w+);"
+                        r"\s+rise_power \(\w+\) {.*?values \( \\\n\s+\"([-\d.e]+),", text, re.S)
+    assert [(port, float(value)) for port, value in groups] == [
+        ("iovdd", pytest.approx(0.9 * 0.6)), ("vdd", pytest.approx(0.1 * 0.6))]
+
+
+def test_input_and_output_pins_name_their_own_supplies(tmp_path, lef_dir):
+    made = job(name="out_core")
+    made.cell = Cell("out_core", "non-inverting", power="vdd", ground="vss")
+    text = written(tmp_path, lef_dir, [made])
+    pin_a = re.search(r"pin \(A\) {(.*?)}", text, re.S).group(1)
+    pin_y = re.search(r"pin \(Y\) {(.*?)timing", text, re.S).group(1)
+    assert "related_power_pin : iovdd;" in pin_a and "related_ground_pin : iovss;" in pin_a
+    assert "related_power_pin : vdd;" in pin_y and "related_ground_pin : vss;" in pin_y
 
 def test_units_leakage_and_capacitance(tmp_path, lef_dir):
     text = written(tmp_path, lef_dir, [job()])

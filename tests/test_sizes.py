@@ -4,6 +4,7 @@
 
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -100,3 +101,81 @@ def test_eighth_feedback_finger_at_a_longer_gate_fails():
 def test_second_finger_in_an_alsarawi_column_fails(name):
     with pytest.raises(cdl.CdlError, match=f"st_alsarawi: {name} has ng=2 but must have one finger"):
         st_alsarawi.check(alsarawi(**{name: 2}))
+
+
+# Floorplan of out_core
+
+import out_core  # noqa: E402
+import template as tpl  # noqa: E402
+
+OUT_CORE = {"MM1": ("sg13_hv_nmos", 1.0, 0.45), "MM2": ("sg13_hv_pmos", 3.5, 0.45),
+            "MM3": ("sg13_hv_nmos", 0.3, 0.45), "MM4": ("sg13_hv_pmos", 1.0, 0.45),
+            "MM5": ("sg13_hv_nmos", 0.3, 0.45), "MM6": ("sg13_hv_pmos", 0.6, 0.45),
+            "MM7": ("sg13_lv_nmos", 2.0, 0.13), "MM8": ("sg13_lv_pmos", 4.0, 0.13)}
+
+
+@pytest.fixture(scope="module")
+def pad_ring():
+    return tpl.load()
+
+
+def out_core_cell(**changes):
+    devices = {}
+    for name, (model, w, l) in OUT_CORE.items():
+        w, l, ng = changes.get(name[1:], (w, l, 1))
+        devices[name] = mos(model, w, l, ng)
+    for name in ("RR7", "RR8"):
+        model = "ntap1" if name == "RR7" else "ptap1"
+        devices[name] = cdl.Device(name, model, ["a", "b"], {"a": 1e-12, "p": 4e-6})
+    return cdl.Subckt("out_core", ["A", "Y"], devices)
+
+
+def test_out_core_as_drawn_passes(pad_ring):
+    plan = out_core.floorplan(out_core_cell(), pad_ring)
+    assert plan.vdd_y < plan.p_bottom < plan.gate_y < plan.n_bottom < plan.vss_y
+
+
+def test_second_finger_in_out_core_fails(pad_ring):
+    with pytest.raises(cdl.CdlError, match="out_core: M8 has ng=2 but must have one finger"):
+        out_core.floorplan(out_core_cell(M8=(4.0, 0.13, 2)), pad_ring)
+
+
+def test_thin_gates_up_to_the_core_width_pass(pad_ring):
+    out_core.floorplan(out_core_cell(M7=(2.0, 0.82, 1), M8=(4.0, 0.82, 1)), pad_ring)
+
+
+def test_thin_gates_just_past_the_core_width_fail(pad_ring):
+    with pytest.raises(cdl.CdlError, match=r"reach x = 15\.005 um, past 15\.000 um"):
+        out_core.floorplan(out_core_cell(M7=(2.0, 0.825, 1), M8=(4.0, 0.825, 1)), pad_ring)
+
+
+def test_rows_up_to_the_vss_bar_pass(pad_ring):
+    out_core.floorplan(out_core_cell(M8=(10.0, 0.13, 1), M7=(6.0, 0.13, 1)), pad_ring)
+
+
+def test_nmos_row_just_past_the_vss_bar_fails(pad_ring):
+    with pytest.raises(cdl.CdlError, match=r"NMOS row reaches y = 157\.005 um, past 157\.000 um"):
+        out_core.floorplan(out_core_cell(M8=(10.0, 0.13, 1), M7=(6.005, 0.13, 1)), pad_ring)
+
+
+def test_model_without_pcell_fails():
+    sub = cdl.Subckt("out_core", ["A"], {"MM1": mos("nokit_nmos", 1.0, 0.5)})
+    with pytest.raises(cdl.CdlError, match="M1 is a nokit_nmos, which has no PCell"):
+        draw.mos(None, sub, "M1", 0.0, 0.0)
+
+
+# Metal3 gaps under the core rails
+
+def rails(*spans):
+    return SimpleNamespace(rails=[tpl.Rail("net", "Metal3", y0, y1) for y0, y1 in spans])
+
+
+def test_gap_below_finds_the_nearest_gap():
+    ring = rails((126.0, 134.0), (140.0, 158.0), (160.0, 178.0))
+    assert draw.gap_below(ring, "Metal3", 140.0) == (134.0, 140.0)
+    assert draw.gap_below(ring, "Metal3", 162.2) == (158.0, 160.0)
+
+
+def test_no_gap_below_fails():
+    with pytest.raises(tpl.TemplateError, match="no gap between Metal3 rails below y = 5.000 um"):
+        draw.gap_below(rails((0.0, 7.0), (8.0, 9.0)), "Metal3", 5.0)
