@@ -59,7 +59,7 @@ def deck(entry, load_ports, corner, temp):
         ".control",
         "set num_threads=1",
         "set filetype=ascii",
-        "tran 3p 22n",
+        "tran 3p 22n 0 20p",
         "write edge.raw v(y)",
         ".endc",
         ".end",
