@@ -75,6 +75,8 @@ The three receivers of group 1 were measured at commit b2a6329 in the same way, 
      - 2.6 s
      - 6.5 s
 
+out_core and the runs that set its fastest transition were measured at commit 8ea5132: ``python3 -m lumen_hyst.characterise --config signoff/out_core.toml`` took 0.99 core-min for each corner, ``python3 -m lumen_hyst.edges`` 20 s of CPU for its 18 runs (1.1 s a run, against a target of 1 s), and ``signoff sim signoff/out_core.toml out_core`` 6.9 s for each of its six bench runs.
+
 st_alsarawi costs the most to characterise and to bench, because ngspice takes small steps on its inner rails vn and vp, which move slowly through every edge. The signoff checks were measured once for all three cells together: ``signoff run signoff/receivers.toml --only drc,lvs,pex,lef,original`` took 0.83 core-min, or 0.28 min a cell, and ``--only logic,arcs`` took 0.45 core-min, or 0.08 min a cell at one corner. The whole of ``.ci/run`` on a clean clone at commit b2a6329, with an empty HOME, took 10.0 core-min and 191 s on eight cores.
 
 About 5 s of the draw step is spent reading the kit's IO GDS for the template's edge bands. The kit's DRC takes most of the sign-off time and runs on several threads.
@@ -125,12 +127,12 @@ The next table projects the first release from the counts of the plan. Items tha
      - 15.1
    * - Liberty of out_core
      - 2 corners
-     - 2 min (target)
-     - 4.0
+     - 0.99 min (measured)
+     - 2.0
    * - Spec bench run
      - 8 cells times 2 corners times 3 temperatures
-     - 4.1 s (mean of three measured)
-     - 3.3
+     - 4.8 s (mean of four measured)
+     - 3.8
    * - Logic and arc re-simulation by signoff
      - 8 cells times 2 corners
      - 0.08 min (measured)
@@ -149,11 +151,11 @@ The next table projects the first release from the counts of the plan. Items tha
      - 4.6
    * - Fastest receiver output edge for out_core's Liberty
      - 7 receivers times 2 corners times 3 temperatures
-     - 1 s (target)
-     - 0.7
+     - 1.1 s (measured)
+     - 0.8
    * - Total
      -
      -
-     - 40.1
+     - 38.7
 
-With the margin of one third the total is 54 core-min, or 27 min on two cores, against the 60 minute limit. The fault copy of st_steyaert runs inside every CI run already, but its cost was not separated from the rest of ``signoff run``, so both redrawing faults keep their target. The ring segment is costed at one cell's sign-off, which its size will exceed, so it is measured when it is assembled.
+With the margin of one third the total is 52 core-min, or 26 min on two cores, against the 60 minute limit. The fault copy of st_steyaert runs inside every CI run already, but its cost was not separated from the rest of ``signoff run``, so both redrawing faults keep their target. The ring segment is costed at one cell's sign-off, which its size will exceed, so it is measured when it is assembled.

@@ -20,7 +20,7 @@ The plan was reviewed before any cell was drawn, and each finding was given a fi
      - out_core built like the kit's LevelDown lets a fast 3.3 V edge couple through the gate-drain overlap of the first thick-oxide inverter. The thin-oxide gate node reached 1.44 V for a 0.1 ns edge and 1.33 V for 1 ns (tt, -40 C), over the 1.32 V limit.
      - high
      - Two thick-oxide inverters on vdd ahead of any thin-oxide gate, with node capacitances sized for the fastest Liberty edge. Stress is taken at that edge and with a receiver driving. At ff it is reported against the kit's 1.5 V maximum.
-     - Not covered yet. The spec row out_core_thin_oxide_stress covers it once out_core is drawn, at both CI corners and three temperatures.
+     - out_core has two thick-oxide inverters on vdd ahead of the thin driver, and the spec row out_core_thin_oxide_stress holds at both CI corners and three temperatures (section 4, R12). Its pulse drive runs at the first transition of out_core's Liberty, which ``lumen-hyst edges`` sets at the fastest extracted receiver edge into out_core. The report against the kit's 1.5 V maximum at ff and 1.32 V belongs to ``make corners``, which is not written yet.
    * - R2
      - The kit's IO cells tap the substrate from both iovss and vss. A cell that continues those bands extracts vss equal to iovss, and LVS fails against a schematic that keeps them apart.
      - high
@@ -35,7 +35,7 @@ The plan was reviewed before any cell was drawn, and each finding was given a fi
      - With vdd at 1.2 V in out_core's configuration, signoff drives A from 0 to 1.2 V, and the rise delay differs ninefold from a 3.0 V drive at ss and 125 C.
      - high
      - A's drive is declared with ``levels`` at vio, and the characteriser reads the same entry.
-     - Not covered yet. Signoff's logic and arcs checks on out_core cover it once out_core and its configuration exist.
+     - signoff/out_core.toml declares A's drive with ``levels`` at 0 and vio and iovdd as a ``bias`` on vio, and ``lumen-hyst characterise --config signoff/out_core.toml`` reads the same entries. Signoff's logic, liberty and arcs checks pass on out_core at both CI corners (commit 8ea5132), so no 'tool:' row was needed.
    * - R5
      - With A on the pad side, no wire can reach it past the rails (Metal3 to TopMetal1 from y = 7 to 178 um), and a receiver's Y cannot reach out_core's A.
      - high
@@ -88,7 +88,7 @@ A second reading of the plan raised four cases, each checked with the shortest s
    * - C1
      - A Dokic N-type has feedback on its NMOS side only, so Y rises smoothly until the feedback device turns on. A 1.2 V stage behind it, switching near 0.55 V, flips first, and a few millivolts of noise on A flip it back.
      - Holds. With a Dokic N-type sized for 0.515 V of hysteresis (tt, 27 C), the 1.2 V stage flips at A = 1.3117 V, when the feedback device has 0.432 V of gate-source voltage against a 0.605 V threshold, 7.0 mV of A before the jump. Raising A by 50 mV after the flip flips it back. With an inverter on iovdd between Y and the 1.2 V stage, the output holds.
-     - Not built yet. out_core's pending row carries the rule: a thick-oxide inverter on iovdd ahead of its vdd stages, and every receiver benched with out_core and a 50 mV reversal of A after each core transition.
+     - out_core's first stage is a thick-oxide inverter on iovdd that switches at 1.65 V (tt, 27 C, the stage alone). The reversal bench, every receiver followed by out_core with A reversed by 50 mV after each core transition, is not built; the ring segment's pending row carries it.
    * - C2
      - The input levels are judged only at 3.3 V tt and 3.0 V ss, while V_HL rises with the supply. ``make corners`` runs 3.6 V only with ff, which lowers V_HL, and states no limit.
      - Holds for the plan. st_conventional meets the limits at all five process corners at 3.0 and 3.6 V from -40 to 150 C, on the schematic and on the extracted netlist alike. Its worst V_HL is 1.861 V (sf, 3.6 V, 150 C), its worst V_LH 0.967 V (fs, 3.0 V, -40 C) and its least hysteresis 0.479 V (ff, 3.0 V, -40 C).
@@ -100,7 +100,7 @@ A second reading of the plan raised four cases, each checked with the shortest s
    * - C4
      - lv_stress is taken at the fastest transition of out_core's Liberty, whose index starts at the fastest edge the stress row allows, so the limit sets its own stimulus, and a receiver with a faster output edge is not covered.
      - Not simulated, because out_core is not drawn.
-     - Not built yet. out_core's stress row in the pending list carries the rule: the fastest transition of its Liberty lies at or below the fastest extracted output edge of any receiver loaded by out_core, over all corners and temperatures, and lv_stress is run at that edge.
+     - Covered at the CI corners. ``lumen-hyst edges`` measures every drawn receiver's extracted output edge into an extracted out_core at both CI corners and three temperatures, the first transition of out_core's Liberty is the fastest of them rounded down (88.4 ps at commit 8ea5132), and the stress bench pulses A at that transition (tests/test_edges.py holds the first index to the table). The other process corners of ``make corners`` are not run.
 
 3. Al-Sarawi over the process corners (R13)
 ===========================================
@@ -174,3 +174,38 @@ The corner run is ``benches/review/run_case2.sh st_alsarawi``, which runs every 
 The worst V_HL is 1.940 V at ss, 3.6 V and -40 C, 60 mV inside the 2.0 V level, and the worst V_LH is 0.836 V at fs, 3.0 V and -40 C, 36 mV inside the 0.8 V level. The two points named in the plan are not the worst ones for this sizing: V_HL at sf, 3.6 V and -40 C is 1.929 V, and V_LH at fs, 3.0 V and 150 C is 0.875 V. The swing at ss, 3.0 V and 150 C was 0.986 in the screening runs, and the swing over all corners is left to ``make corners``, which is not written yet.
 
 The inner node vn rests on the subthreshold current of M5 while Y is high, so a threshold might depend on how long A dwells at a rail. ``benches/review/run_case8.sh`` holds A at each rail for 1 us to 10 ms before each 100 us edge, at tt and 3.3 V, at -40, 27 and 125 C, on the schematic and the extracted netlist. At commit b2a6329 no threshold moved by more than 4 mV with the dwell, which is the scatter of the transient itself, and the ramp gap of the spec bench stays at 3.6 mV or less. M3 ties vcn to vn while Y is high, so at the switching point vn is set by the current of M1 through M5 in strong inversion, not by its resting level.
+
+4. Findings on the out_core and Al-Sarawi changes
+=================================================
+
+A later review of the changed plan raised R12 to R15. The next table keeps them with their present state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The stress bench drove A from 0 to vio only. The first vdd inverter of out_core has a fast falling output, which kicks the thin gate below ground when A falls, so the falling edge stresses the thin PMOS more than the rising edge stresses the thin NMOS.
+     - high
+     - Both stress drives are full pulses, up and down, and lv_stress is the larger of both edges. The thin-gate node is sized for out_core's own rebuilt edge in both directions at tt and -40 C.
+     - The spec row out_core_thin_oxide_stress, whose bench takes the peak of each edge of both drives (a pulse at the fastest Liberty transition and st_conventional's output). ``signoff run signoff/out_core.toml`` at commit 8ea5132 met it at both CI corners and three temperatures, with 1.260 V at most (typ, -40 C, A falling). tests/test_stress.py shows that a rising-only reading misses a larger falling peak, and tests/test_out_core_agreement.py compares each edge's stress with ngspice's own measure.
+   * - R13
+     - Al-Sarawi at the paper's α2 and α3 cannot hold both input levels over the process corners.
+     - high
+     - st_alsarawi is sized against both extremes with α2, α3 and lengths free, and a miss would be listed.
+     - Section 3. The window is closed with M2 and M4 in an n-well on vp. ``benches/review/run_case2.sh st_alsarawi`` gives a worst V_HL of 1.940 V and a worst V_LH of 0.836 V over all five corners at 3.0 and 3.6 V. ``make corners`` itself is not written yet.
+   * - R14
+     - The reversal bench and the fastest-edge runs had no budget row.
+     - low
+     - Both are budgeted, the budget holds on measured costs, and the reversal transient is kept short.
+     - doc/budget.rst holds the measured cost of the fastest-edge runs (``lumen-hyst edges``, 1.1 s a run). The reversal bench comes with the ring segment and keeps its target cost of 6.5 s a run until then.
+   * - R15
+     - max_rate used edges of 10 % of the period and a 45 to 55 % duty window, so the kit's receiver had no max_rate at all.
+     - medium
+     - max_rate uses 1 ns edges, a 40 to 60 % duty window and the 10 % rail margin.
+     - Not covered yet. The compare command, its rate search and the unit test of that search are not built.

@@ -18,17 +18,17 @@ Other targets are listed in the next table.
 | `make netlist` | CDL of every schematic in build/cdl/ |
 | `make cells` | the interactive build of every cell, with the kit's DRC and LVS |
 | `make ci-cells` | layout, extraction and LEF only, as in CI, where DRC and LVS run once inside `signoff run` |
-| `make characterise` | `signoff extract`, then Liberty at both CI corners in build/lib/ and Verilog in build/verilog/ |
+| `make characterise` | `signoff extract` of both configurations, Liberty of the receivers, the fastest receiver edges into out_core, then Liberty of out_core, all at both CI corners in build/lib/, and Verilog in build/verilog/ |
 | `make views` | copies build/lef, build/lib and build/verilog into lef/, lib/ and verilog/ for a deliberate commit |
-| `make signoff` | `signoff run signoff/receivers.toml`, then the pending list |
+| `make signoff` | `signoff run` of signoff/receivers.toml and signoff/out_core.toml, then the pending list |
 
-The same steps are available as `lumen-hyst netlist`, `lumen-hyst build CELL [--views-only]` and `lumen-hyst characterise`. Every output goes under build/, which is never committed.
+The same steps are available as `lumen-hyst netlist`, `lumen-hyst build CELL [--views-only | --gds-only]`, `lumen-hyst characterise [--config FILE]` and `lumen-hyst edges`. Every output goes under build/, which is never committed.
 
 ## 2. Sign-off
 
 The project needs the `signoff` command, which is installed with the machine and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and the library is not released while that list holds a row.
 
-The configuration is signoff/receivers.toml, which includes the locked limits in signoff/receivers.limits.toml. The locked files are copies of the project's specification and are never edited here.
+The library is signed off in two configurations, because a Liberty library holds one supply voltage. signoff/receivers.toml holds the receivers, with iovdd as the corner's supply, and signoff/out_core.toml holds out_core, with vdd as the corner's supply and vio for its 3.3 V input. Each includes its locked limits (signoff/receivers.limits.toml, signoff/out_core.limits.toml). The locked files are copies of the project's specification and are never edited here. `.ci/run` runs both configurations whole and fails when either fails.
 
 ## 3. Cells
 
@@ -39,6 +39,7 @@ The cells drawn so far are listed in the next table.
 | st_conventional | conventional six-transistor trigger (thesis, Section 6.1) | inverting | 20 um |
 | st_steyaert | Steyaert trigger (paper, Section 2.2), two inverters with a feedback NMOS from the inner node to iovss | non-inverting | 20 um |
 | st_alsarawi | Al-Sarawi low-power trigger (paper, Section 2.4), input pair on the inner rails vn and vp, PMOS pair in an n-well on vp | inverting | 20 um |
+| out_core | output stage into the 1.2 V core: a thick-oxide inverter on iovdd, two thick-oxide inverters on vdd, a thin-oxide inverter on vdd | non-inverting | 20 um |
 
 Every cell is 180 um tall on sg13g2_ioSite and one receiver width wide, so that any receiver can replace another in the ring. The supply rails of sg13g2_Filler200 cross the whole cell on Metal3 to TopMetal2, and the kit's guard bands are continued at both sides and tied to their rails. A and Y are Metal2 pins that run to the top edge with a Metal3 stub, as p2c and padres of the kit's pad cells do.
 
@@ -92,12 +93,58 @@ The figures that signoff takes from the post script are checked against a second
 
 ## 5. Liberty and Verilog
 
-`lumen-hyst characterise` reads the corners, cells and port biases of signoff/receivers.toml and runs ngspice on the netlists that `signoff extract` writes in build/extracted, with the kit's models at each corner's process, temperature and supplies. The port biases of the configuration serve both this command and signoff's own logic and arcs runs, so that the vdd rail sits at vcore in both. The runs are spread over one worker for each core, each with a run folder of its own and one ngspice thread. One library a corner is written to build/lib/receivers/CORNER/, and one Verilog model a cell to build/verilog/.
+`lumen-hyst characterise [--config FILE]` reads the corners, cells, port biases and input levels of a configuration (signoff/receivers.toml unless given) and runs ngspice on the netlists that `signoff extract` writes in build/extracted, with the kit's models at each corner's process, temperature and supplies. The port biases of the configuration serve both this command and signoff's own logic and arcs runs, so that the vdd rail sits at vcore in both. The runs are spread over one worker for each core, each with a run folder of its own and one ngspice thread. One library a corner is written to build/lib/CONFIG/CORNER/, and one Verilog model a cell to build/verilog/. For out_core the same entries drive A between 0 and vio and hold iovdd at vio, so its Liberty, Verilog and signoff's re-simulation all see a 3.3 V input on a 1.2 V library.
 
-The input is a straight ramp whose 10 to 90 % time is the table's transition, and every run drives A up and down once, so each point gives both edges. Delays run from 50 % of A to 50 % of Y and transitions from 10 to 90 % of Y. A Schmitt trigger switches at its threshold rather than at 50 % of the input, so a slow falling input gives a long delay and a threshold below the midpoint can give a slightly negative one. The grid starts with five transitions from 0.1 to 100 ns and five loads from 5 to 500 fF, evenly spaced in log, and gains a point on each side of the sharpest bend along each axis where the delay or transition tables depart from a straight line by more than 2 %, to at most 7 by 7. Pin capacitance is the charge drawn from the input source over one edge divided by the swing, averaged over the grid. Internal energy is the energy from the supplies over each edge, less the leakage and, on a rising output, the C V^2 that charges the load. The Verilog models take their specify delays from the typical Liberty at the grid point nearest 1 ns and 100 fF.
+The input is a straight ramp whose 10 to 90 % time is the table's transition, and every run drives A up and down once, so each point gives both edges. Delays run from 50 % of A to 50 % of Y and transitions from 10 to 90 % of Y. A Schmitt trigger switches at its threshold rather than at 50 % of the input, so a slow falling input gives a long delay and a threshold below the midpoint can give a slightly negative one. The grid starts with five transitions from 0.1 ns (for out_core, from the fastest receiver edge of section 6) to 100 ns and five loads from 5 to 500 fF, evenly spaced in log, and gains a point on each side of the sharpest bend along each axis where the delay or transition tables depart from a straight line by more than 2 %, to at most 7 by 7. Pin capacitance is the charge drawn from the input source over one edge divided by the swing, averaged over the grid. Internal energy is the energy from each supply over each edge, less its leakage and, on a rising output, the C V^2 that charges the load from the output's supply, and each supply above ground has an internal power group of its own. The Verilog models take their specify delays from the typical Liberty at the grid point nearest 1 ns and 100 fF.
 
 The figures that signoff only compares within a factor are checked against a second measurement in tests/test_characterise_agreement.py. On the schematic of st_conventional at ss, 3.0 V and 125 C, with a 0.562 ns transition and 50 fF, the characteriser's own decks and ngspice's measure in a deck of different timing agree within 0.2 % on pin capacitance, leakage in both states and the energy of each edge (commit 71367fb). The test allows 2 %. A load energy taken on the wrong edge would move each edge by 0.45 pJ, three times the 0.14 pJ of the edge with A rising.
 
-## 6. Checks left to other levels
+## 6. out_core
+
+out_core carries a receiver's 3.3 V output into the 1.2 V core. Its first stage is a thick-oxide inverter on iovdd that switches near half of iovdd (1.65 V at tt and 27 C on the schematic), where every receiver's output has already jumped. Two thick-oxide inverters on vdd follow, and only then the thin-oxide driver (sg13_lv_nmos 2/0.13 um, sg13_lv_pmos 4/0.13 um), whose gate node is tg. Y follows A. The core supply enters the cell on Metal4 from the template's vdd and vss rails.
+
+The 3.3 V edge of the first stage drives the NMOS gate of the second with a full swing but its PMOS gate with only 1.2 V, so the second stage's output falls fast, and the gate-drain overlap of the third stage kicks tg below ground when A falls. The second and third stages are therefore small (0.3 um NMOS, 1 and 0.6 um PMOS), and the thin driver's own gate loads tg. A sketch of the chain on its own (a deck not kept in the repository) at tt, -40 C and a 60 ps input edge gave 1.44 V across the thin PMOS with every stage at 1 to 2 um and 1.26 V with these sizes, while the delay grew from 0.6 to 1.1 ns.
+
+The spec bench, benches/out_core.sp, drives one copy of out_core with a full 0 to vio to 0 pulse at the fastest transition of its Liberty, and another from the output of an extracted st_conventional whose input ramps up and down in 100 ns. The post script takes the largest voltage between any two terminals of the thin NMOS and PMOS over each edge of each drive, and lv_stress is the largest of the four. It also gives the swing with 5 fF and the 10 uA load opposing each state. The figures after extraction are listed in the next table, from `signoff run signoff/out_core.toml` at commit 8ea5132.
+
+The stress of the receiver drive is named by the edge of the receiver's own input, so that with the inverting st_conventional its rising input makes out_core's A fall. lv_stress is met with 60 mV to spare at the typical corner, whose 1.2 V supply leaves the least room. The swing holds the locked 0.98 at every point.
+
+| Corner | Temp (C) | Swing | Pulse, A rising (V) | Pulse, A falling (V) | Receiver, input rising (V) | Receiver, input falling (V) | lv_stress (V) |
+|---|---|---|---|---|---|---|---|
+| typ, 1.2 V | -40 | 0.9936 | 1.255 | 1.260 | 1.258 | 1.200 | 1.260 |
+| typ, 1.2 V | 27 | 0.9930 | 1.254 | 1.259 | 1.258 | 1.200 | 1.259 |
+| typ, 1.2 V | 125 | 0.9921 | 1.252 | 1.259 | 1.200 | 1.254 | 1.259 |
+| slow, 1.08 V | -40 | 0.9905 | 1.130 | 1.133 | 1.080 | 1.131 | 1.133 |
+| slow, 1.08 V | 27 | 0.9898 | 1.130 | 1.131 | 1.080 | 1.132 | 1.132 |
+| slow, 1.08 V | 125 | 0.9886 | 1.130 | 1.130 | 1.080 | 1.129 | 1.130 |
+
+The fastest output edge of every drawn receiver, extracted and loaded by an extracted out_core, is found by `lumen-hyst edges`. It drives each receiver from the fastest input of the receivers' Liberty (0.1 ns) at both CI corners and -40, 27 and 125 C, writes the table build/edges/edges.csv and the fastest edge, rounded down, to build/edges/fastest.inc. The characteriser starts out_core's transition index at that edge, and the spec bench pulses A at it, so a faster receiver moves both. The edges at commit 8ea5132 are listed in the next table.
+
+| Cell | Corner | Temp (C) | Rise (ps) | Fall (ps) |
+|---|---|---|---|---|
+| st_conventional | typ | -40 | 210.0 | 95.7 |
+| st_conventional | typ | 27 | 239.3 | 115.1 |
+| st_conventional | typ | 125 | 286.8 | 151.9 |
+| st_conventional | slow | -40 | 276.6 | 109.8 |
+| st_conventional | slow | 27 | 312.9 | 132.6 |
+| st_conventional | slow | 125 | 371.4 | 176.2 |
+| st_steyaert | typ | -40 | 88.4 | 118.3 |
+| st_steyaert | typ | 27 | 101.0 | 136.3 |
+| st_steyaert | typ | 125 | 121.9 | 170.7 |
+| st_steyaert | slow | -40 | 114.4 | 141.2 |
+| st_steyaert | slow | 27 | 129.8 | 162.5 |
+| st_steyaert | slow | 125 | 154.6 | 203.2 |
+| st_alsarawi | typ | -40 | 589.6 | 649.5 |
+| st_alsarawi | typ | 27 | 659.1 | 712.9 |
+| st_alsarawi | typ | 125 | 763.6 | 736.8 |
+| st_alsarawi | slow | -40 | 835.8 | 1232.4 |
+| st_alsarawi | slow | 27 | 906.6 | 1295.2 |
+| st_alsarawi | slow | 125 | 1011.6 | 1252.4 |
+
+The fastest is st_steyaert's rising output at the typical corner and -40 C, so out_core's transition index starts at 88.4 ps.
+
+tests/test_out_core_agreement.py runs the spec bench and the characteriser's deck on the schematics at tt, -40 C and a 60 ps edge and compares them with ngspice's own measure in a deck of different timing. The stress of each edge agrees within 4 mV, well inside the 10 mV between the two edges, and each peak lies just after its own edge. The rising and falling delays agree within 2 %, against a difference of 0.3 ns between them. tests/test_stress.py shows with two synthetic drives, one kicked harder on each edge, that a reading taken on the rising edge alone misses the falling peak.
+
+## 7. Checks left to other levels
 
 The interactive build runs the kit's DRC without its density rules, as `signoff run` does for cells. A lone 20 by 180 um cell cannot meet the minimum metal and active densities (M1.j, M2.j, M3.k, M4.k, M5.k, TM1.d, AFil.g, GFil.g fail on st_conventional), which are met by the fill of the assembled ring and core. Antenna rules are not run, as in `signoff run`.
