@@ -23,6 +23,7 @@ from .kit import KitError
 from .waveform import WaveformError, read_raw, transition, vector
 
 RECEIVER_CONFIG = ROOT / "signoff" / "receivers.toml"
+LOAD_CONFIG = ROOT / "signoff" / "out_core.toml"
 EXTRACTED = BUILD / "extracted"
 OUT = BUILD / "edges"
 TABLE = OUT / "edges.csv"
@@ -87,7 +88,7 @@ def run(workers=None, progress=print):
     for name in [entry.name for entry in receivers] + [LOAD]:
         if not (EXTRACTED / f"{name}.spice").is_file():
             raise EdgeError(f"{EXTRACTED / (name + '.spice')} not found; run signoff extract first")
-    load_ports = receivers[0].ports
+    load_ports = [entry for entry in signoff_config.load(LOAD_CONFIG).cells if entry.name == LOAD][0].ports
 
     workers = workers or Workers(RUNS / "edges", worker_count())
     jobs = [(entry, corner, temp) for entry in receivers for corner in loaded.corners for temp in TEMPS]
