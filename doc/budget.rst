@@ -81,7 +81,7 @@ st_alsarawi costs the most to characterise and to bench, because ngspice takes s
 
 About 5 s of the draw step is spent reading the kit's IO GDS for the template's edge bands. The kit's DRC takes most of the sign-off time and runs on several threads.
 
-The steps of that run are listed in the next table, as the script prints them.
+With out_core and its own sign-off added, the whole of ``.ci/run`` on a clean clone at commit 24fb411, with an empty HOME, took 13.8 core-min and 280 s on eight cores. Its steps are listed in the next table, as the script prints them.
 
 .. list-table::
    :header-rows: 1
@@ -91,14 +91,16 @@ The steps of that run are listed in the next table, as the script prints them.
      - Wall (8 cores)
    * - setup (Python package and test runner)
      - 10 s
-   * - tests (240 cases)
-     - 28 s
-   * - cells (draw, extract and write views of three cells)
-     - 26 s
-   * - characterise (signoff extract, Liberty of three cells at two corners, Verilog)
-     - 89 s
+   * - tests (287 cases)
+     - 45 s
+   * - cells (draw, extract and write views of four cells)
+     - 37 s
+   * - characterise (signoff extract of both configurations, Liberty of three receivers, 18 edge runs, Liberty of out_core, Verilog)
+     - 134 s
    * - signoff run signoff/receivers.toml, with 18 bench runs and two fault copies
      - 38 s
+   * - signoff run signoff/out_core.toml, with six bench runs
+     - 16 s
 
 3. Projection for the first release
 ===================================
