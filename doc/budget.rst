@@ -105,7 +105,7 @@ With out_core and its own sign-off added, the whole of ``.ci/run`` on a clean cl
 3. Projection for the first release
 ===================================
 
-The next table projects the first release from the counts of the plan. Items that are not built yet keep their target cost until they are measured. The Liberty and bench costs of the receivers still to come are taken as the mean of the three measured ones.
+The next table projects the first release from the counts of the plan. Items that are not built yet keep their target cost until they are measured. The Liberty cost of the receivers still to come is the mean of the three measured receivers, and the bench cost of every cell the mean of the four measured cells.
 
 .. list-table::
    :header-rows: 1
