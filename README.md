@@ -58,7 +58,7 @@ Each receiver has one spec bench, benches/CELL.sp, a plain ngspice deck that `si
 
 The thresholds come from lumen_hyst/thresholds.py, which names them by the direction of the input, so V_HL is taken on the rising input for inverting and non-inverting cells alike. Each crossing is referred to half of the output's reference supply, which is passed to the extractor apart from the top of the input sweep. A sweep that misses a rail by more than 0.1 mV, an output that crosses twice or never, and a line that does not parse are errors. A swing above 1.0 means that the load does not oppose the output and is an error of the bench.
 
-The quiescent current at 27 C and below is a few pA, where the 1 mOhm tie between iovss and vss in the extracted netlist limits the numerical accuracy. On the schematic netlist at tt and 27 C, that tie moved the current with A high from 2.12 to 2.69 pA. The figure is reported for comparison and gates nothing.
+The quiescent current at 27 C and below is a few pA, close to what ngspice resolves. A 1 mOhm resistor to an inner node moves it: an early schematic netlist that tied the body nets to their rails that way read 2.69 pA instead of 2.12 pA with A high (tt, 27 C). The extracted netlists tie only iovss to vss, two ports that the bench holds at 0 V, and st_conventional's current did not move when that tie was changed from 1 mOhm to 1 kOhm. The figure is reported for comparison and gates nothing.
 
 The figures of the receivers after extraction are listed in the next table. The rows of st_conventional and st_steyaert come from `.ci/run` on a clean clone at commit 2bfece0, and those of st_alsarawi from `signoff run signoff/receivers.toml` at commit b2a6329, as the post script printed them in build/signoff/receivers/spec. Every locked row is met with margin. The least input margin of each cell is V_LH at the slow corner and -40 C: 0.199 V above the 0.8 V input-low level for st_conventional, 0.178 V for st_steyaert and 0.105 V for st_alsarawi.
 
