@@ -64,8 +64,10 @@ class Job:
         return f"{self.cell.name} {self.corner.name}"
 
     def supplies(self):
+        """Biased ports of this cell, by voltage at the corner."""
         names = self.corner.names()
-        return {port: signoff_config.evaluate(value, names) for port, value in self.entry.bias.items()}
+        return {port: signoff_config.evaluate(value, names) for port, value in self.entry.bias.items()
+                if port in self.entry.ports}
 
     def levels(self):
         names = self.corner.names()
@@ -93,8 +95,7 @@ def model_lines(corner):
 
 
 def supply_lines(job):
-    return [f"V{port} {port} 0 {value!r}" for port, value in job.supplies().items()
-            if port in job.entry.ports]
+    return [f"V{port} {port} 0 {value!r}" for port, value in job.supplies().items()]
 
 
 def instance_line(job):
@@ -102,7 +103,7 @@ def instance_line(job):
 
 
 def supply_probes(job):
-    return " ".join(f"i(V{port})" for port in job.supplies() if port in job.entry.ports)
+    return " ".join(f"i(V{port})" for port in job.supplies())
 
 
 def edge_times(slew):
@@ -247,7 +248,7 @@ def measure_point(job, waves, slew, load):
         state = "low" if rising_in else "high"
         energies = {}
         for port, volts in job.supplies().items():
-            if port in job.entry.ports and volts:
+            if volts:
                 energies[port] = (-volts * integral(times, vector(waves, f"i(V{port})"), start, end)
                                   - job.leakage[state][port] * (end - start))
         if out_rises:
@@ -271,7 +272,7 @@ def read_leakage(job, folder):
         waves = read_raw(folder / f"{state}.raw")
         powers = {}
         for port, volts in job.supplies().items():
-            if port in job.entry.ports and volts:
+            if volts:
                 powers[port] = -volts * vector(waves, f"i(V{port})")[0]
         powers["total"] = sum(powers.values())
         output = vector(waves, f"v({job.cell.output})")[0]

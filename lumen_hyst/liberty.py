@@ -220,7 +220,7 @@ def cell_group(job, area):
 
 def powers(job):
     """Supplies above ground, each with an internal energy table of its own."""
-    return [port for port, volts in job.supplies().items() if volts > 0 and port in job.entry.ports]
+    return [port for port, volts in job.supplies().items() if volts > 0]
 
 
 def write_library(config_name, corner, jobs, out_dir, lef_dir=BUILD / "lef"):
