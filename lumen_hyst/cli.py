@@ -9,6 +9,7 @@ COMMANDS = {
     "build": "lumen_hyst.build",
     "characterise": "lumen_hyst.characterise",
     "edges": "lumen_hyst.edges",
+    "views": "lumen_hyst.views",
 }
 
 
