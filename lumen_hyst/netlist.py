@@ -156,9 +156,12 @@ def simulation_netlist(cdl_text):
 
 # One cell
 
-def xschem_env():
+def xschem_env(run_dir):
     env = dict(os.environ)
     env["PDK"] = KIT
+
+    # The kit's xschemrc reads $env(PWD), which a caller started outside a shell may lack
+    env["PWD"] = str(run_dir)
 
     # Made here so that concurrent first runs under an empty HOME do not race for it
     home = Path(env.get("HOME") or Path.home())
@@ -198,7 +201,7 @@ def netlist_cell(sch_path, out_dir):
             str(sch_path),
         ]
         try:
-            result = subprocess.run(command, cwd=run_dir, env=xschem_env(),
+            result = subprocess.run(command, cwd=run_dir, env=xschem_env(run_dir),
                                     stdin=subprocess.DEVNULL, capture_output=True, text=True)
         except FileNotFoundError:
             raise NetlistError(f"{cell}: xschem not found on PATH") from None

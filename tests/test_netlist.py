@@ -147,6 +147,14 @@ def test_empty_home(tmp_path, monkeypatch):
     assert (home / ".xschem").is_dir()
 
 
+def test_no_pwd_in_environment(tmp_path, monkeypatch):
+    monkeypatch.delenv("PWD", raising=False)
+
+    cdl_path = netlist_cell(SCHEM / "st_conventional.sch", tmp_path / "cdl")
+
+    assert ".subckt st_conventional" in cdl_path.read_text()
+
+
 def test_other_kit_in_environment_is_ignored(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
 
