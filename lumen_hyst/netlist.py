@@ -22,6 +22,7 @@ INFO_PREFIXES = ("Using run time directory", "Sourcing ", "MODELS_", "Created ")
 ERROR_PATTERN = re.compile(
     r"error|not found|is missing|malformed|skip record|failed", re.IGNORECASE
 )
+REASON_LINES = 3
 
 
 class NetlistError(Exception):
@@ -60,13 +61,39 @@ def expand_bus(label):
 
 def error_lines(stderr):
     lines = []
-    for line in stderr.splitlines():
-        line = line.strip()
-        if line.startswith(INFO_PREFIXES) or not ERROR_PATTERN.search(line):
+    following = 0
+    previous_kept = False
+    for raw in stderr.splitlines():
+        line = raw.strip()
+        if not line:
+            following = 0
+            previous_kept = False
             continue
+
+        # xschem prints a Tcl error as a line ending in a colon, then the Tcl
+        # result and the rc line number, with no error keyword on either.
+        if following:
+            following -= 1
+        elif not (previous_kept and raw[0].isspace()):
+            if line.startswith(INFO_PREFIXES) or not ERROR_PATTERN.search(line):
+                previous_kept = False
+                continue
+            following = REASON_LINES if line.endswith(":") else 0
+
         if line not in lines:
             lines.append(line)
+        previous_kept = True
     return lines
+
+
+def reason_lines(stderr):
+    lines = error_lines(stderr)
+    if lines:
+        return lines
+
+    meaningful = [line.strip() for line in stderr.splitlines()
+                  if line.strip() and not line.strip().startswith(INFO_PREFIXES)]
+    return meaningful[-REASON_LINES:] or ["xschem gave no reason on stderr"]
 
 
 def check_cdl(cell, cdl_text, sch_text):
@@ -206,17 +233,18 @@ def netlist_cell(sch_path, out_dir):
         except FileNotFoundError:
             raise NetlistError(f"{cell}: xschem not found on PATH") from None
 
-        errors = error_lines(result.stderr)
-        if result.returncode != 0:
-            raise NetlistError(f"{cell}: xschem exited with {result.returncode}"
-                               + "".join(f"\n  {line}" for line in errors))
-        if errors:
-            raise NetlistError(f"{cell}: xschem reported errors"
-                               + "".join(f"\n  {line}" for line in errors))
-
         spice_path = Path(run_dir) / f"{cell}.spice"
-        if not spice_path.is_file() or not spice_path.read_text().strip():
-            raise NetlistError(f"{cell}: xschem wrote no netlist")
+        if result.returncode != 0:
+            failure = f"xschem exited with {result.returncode}"
+        elif error_lines(result.stderr):
+            failure = "xschem reported errors"
+        elif not spice_path.is_file() or not spice_path.read_text().strip():
+            failure = "xschem wrote no netlist"
+        else:
+            failure = None
+        if failure:
+            raise NetlistError(f"{cell}: {failure}"
+                               + "".join(f"\n  {line}" for line in reason_lines(result.stderr)))
 
         check_cdl(cell, spice_path.read_text(), sch_path.read_text(errors="replace"))
         shutil.move(spice_path, cdl_path)

@@ -9,7 +9,7 @@ import pytest
 
 from lumen_hyst import ROOT
 from lumen_hyst.netlist import (NetlistError, error_lines, netlist_all, netlist_cell,
-                                simulation_netlist)
+                                reason_lines, simulation_netlist)
 
 SCHEM = ROOT / "schem"
 CASES = Path(__file__).parent / "cases"
@@ -132,6 +132,68 @@ def test_informational_lines_are_not_errors():
         "l_s_d(): Symbol not found: sg13g2_pr/absent.sym\n"
     )
     assert error_lines(stderr) == ["l_s_d(): Symbol not found: sg13g2_pr/absent.sym"]
+
+
+@pytest.mark.parametrize("rc_name, reason", [
+    ("xschemrc_unset_env", 'can\'t read "env(LUMEN_HYST_NO_SUCH_DIR)": no such variable'),
+    ("xschemrc_exit", "xschem exited with 4\n  lumen_hyst test setup stops here"),
+], ids=["tcl-error", "exit"])
+def test_failing_xschemrc_gives_xschem_reason(tmp_path, monkeypatch, rc_name, reason):
+    monkeypatch.delenv("LUMEN_HYST_NO_SUCH_DIR", raising=False)
+    shutil.copy(SCHEM / "st_conventional.sch", tmp_path)
+    shutil.copy(CASES / rc_name, tmp_path / "xschemrc")
+
+    with pytest.raises(NetlistError) as failure:
+        netlist_cell(tmp_path / "st_conventional.sch", tmp_path / "cdl")
+
+    assert str(failure.value).startswith("st_conventional: xschem ")
+    assert reason in str(failure.value)
+    assert not (tmp_path / "cdl" / "st_conventional.cdl").exists()
+
+
+def test_reason_follows_tcl_error_line():
+    stderr = (
+        "Sourcing schem/xschemrc init file\n"
+        "Tcl_AppInit() error: can not execute schem/xschemrc, please fix:\n"
+        "can't read \"env(PWD)\": no such variable\n"
+        "Line No: 27\n"
+        "\n"
+        "done\n"
+    )
+    assert reason_lines(stderr) == [
+        "Tcl_AppInit() error: can not execute schem/xschemrc, please fix:",
+        "can't read \"env(PWD)\": no such variable",
+        "Line No: 27",
+    ]
+
+
+def test_reason_after_tcl_error_line_is_capped():
+    stderr = "Tcl_AppInit() error: please fix:\nfirst\nsecond\nthird\nfourth\n"
+    assert reason_lines(stderr) == ["Tcl_AppInit() error: please fix:", "first", "second", "third"]
+
+
+def test_indented_line_continues_error():
+    stderr = (
+        "tcleval(): evaluation of script: xschem netlistx failed\n"
+        "         : xschem netlistx: invalid command.\n"
+        "MODELS_XYCE: /opt/models\n"
+        "         : indented after a start-up line\n"
+    )
+    assert reason_lines(stderr) == [
+        "tcleval(): evaluation of script: xschem netlistx failed",
+        ": xschem netlistx: invalid command.",
+    ]
+
+
+def test_reason_without_error_keyword_is_last_lines():
+    stderr = "Sourcing rc init file\none\ntwo\n\nthree\nfour\n"
+    assert reason_lines(stderr) == ["two", "three", "four"]
+
+
+@pytest.mark.parametrize("stderr", ["", "\n\n", "Sourcing rc init file\nMODELS_XYCE: /opt/models\n"],
+                         ids=["empty", "blank", "startup-only"])
+def test_silent_xschem_still_gives_reason(stderr):
+    assert reason_lines(stderr) == ["xschem gave no reason on stderr"]
 
 
 # Environment
