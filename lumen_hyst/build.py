@@ -2,17 +2,20 @@
 # build.py    One cell from schematic to layout, checks and views
 # =============================================================================
 
-import os
 import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from functools import lru_cache
 
 from . import BUILD, ROOT
+from . import jobs as job_option
 from . import lef as lef_writer
 from . import magic, netlist
+from .cells import CellError, drawn
 from .kit import KitError, klayout_env, python_exe, tech_dir
+from .progress import Progress
 
 LAYOUT_DIR = ROOT / "layout"
 SCHEM_DIR = ROOT / "schem"
@@ -26,13 +29,16 @@ class BuildError(Exception):
 
 
 def cells():
-    """Every cell that has both a schematic and a layout generator."""
-    drawn = {p.stem for p in LAYOUT_DIR.glob("*.py")}
-    return sorted(p.stem for p in SCHEM_DIR.glob("*.sch") if p.stem in drawn)
-
-
-def workers():
-    return max(1, min(4, os.cpu_count() or 1))
+    """The cells of the configurations, each with a schematic and a generator."""
+    try:
+        names = drawn()
+    except CellError as error:
+        raise BuildError("library", "setup", str(error)) from None
+    for name in names:
+        for path in (SCHEM_DIR / f"{name}.sch", LAYOUT_DIR / f"{name}.py"):
+            if not path.is_file():
+                raise BuildError(name, "setup", f"{path} not found")
+    return names
 
 
 def run(cell, step, command, log_path, env=None, cwd=None):
@@ -71,14 +77,14 @@ def step_layout(cell, cdl_path):
     return gds_path
 
 
-def step_drc(cell, gds_path):
+def step_drc(cell, gds_path, threads):
     run_dir = BUILD / "drc" / cell
     shutil.rmtree(run_dir, ignore_errors=True)
     deck = tech_dir("klayout") / "tech" / "drc" / "run_drc.py"
     # Density is a chip-level rule: a lone 20 um cell cannot hold the fill that
     # the ring and core provide, so it is judged on the assembled ring.
     command = [python_exe(), str(deck), f"--path={gds_path}", f"--topcell={cell}",
-               f"--run_dir={run_dir}", "--no_density", f"--mp={workers()}"]
+               f"--run_dir={run_dir}", "--no_density", f"--mp={threads}"]
     log = BUILD / "logs" / f"{cell}.drc.log"
     try:
         text = run(cell, "drc", command, log)
@@ -130,57 +136,79 @@ def step_lef(cell, gds_path):
 # Whole build
 # -----------------------------------------------------------------------------
 
-def build(cell, checks=True, progress=print):
+def build(cell, progress, checks=True, drc_threads=1):
     if cell not in cells():
-        raise BuildError(cell, "setup", f"unknown cell; cells drawn: {', '.join(cells()) or 'none'}")
+        raise BuildError(cell, "setup", f"unknown cell; cells: {', '.join(cells())}")
 
-    progress(f"[{cell}] netlist")
-    cdl_path = step_netlist(cell)
-    progress(f"[{cell}] layout")
-    gds_path = step_layout(cell, cdl_path)
+    cdl_path = reported(cell, "netlist", progress, step_netlist, cell)
+    gds_path = reported(cell, "layout", progress, step_layout, cell, cdl_path)
     if checks:
-        progress(f"[{cell}] drc")
-        step_drc(cell, gds_path)
-        progress(f"[{cell}] lvs")
-        step_lvs(cell, gds_path, cdl_path)
-    progress(f"[{cell}] extract")
-    step_extract(cell, gds_path)
-    progress(f"[{cell}] lef")
-    step_lef(cell, gds_path)
-    progress(f"[{cell}] done")
+        reported(cell, "drc", progress, step_drc, cell, gds_path, drc_threads)
+        reported(cell, "lvs", progress, step_lvs, cell, gds_path, cdl_path)
+    reported(cell, "extract", progress, step_extract, cell, gds_path)
+    reported(cell, "lef", progress, step_lef, cell, gds_path)
 
 
-def redraw(cell, progress=print):
+def redraw(cell, progress):
     """Only the GDS, from the CDL already in build/cdl."""
     if cell not in cells():
-        raise BuildError(cell, "setup", f"unknown cell; cells drawn: {', '.join(cells()) or 'none'}")
+        raise BuildError(cell, "setup", f"unknown cell; cells: {', '.join(cells())}")
     cdl_path = BUILD / "cdl" / f"{cell}.cdl"
     if not cdl_path.is_file():
         raise BuildError(cell, "layout", f"{cdl_path} not found; build the cell once first")
-    progress(f"[{cell}] layout")
-    step_layout(cell, cdl_path)
+    reported(cell, "layout", progress, step_layout, cell, cdl_path)
+
+
+def reported(cell, step, progress, function, *args):
+    """One step of one cell, with a progress line when it ends."""
+    try:
+        result = function(*args)
+    except BuildError:
+        progress(cell, step, "failed")
+        raise
+    progress(cell, step)
+    return result
 
 
 def main(argv):
     import argparse
 
     parser = argparse.ArgumentParser(prog="lumen-hyst build")
-    parser.add_argument("cells", nargs="*", help="cells to build (default: every drawn cell)")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: every cell of the configurations)")
     only = parser.add_mutually_exclusive_group()
     only.add_argument("--views-only", action="store_true",
                       help="draw, extract and write views; leave DRC and LVS to signoff")
     only.add_argument("--gds-only", action="store_true",
                       help="redraw the layout from the existing CDL and nothing else")
+    job_option.add_argument(parser)
     args = parser.parse_args(argv)
 
+    progress = Progress("build")
+    try:
+        names = args.cells or cells()
+        if not args.gds_only:
+            template()
+    except (BuildError, lef_writer.LefError, lef_writer.layout_template().TemplateError, OSError) as error:
+        print(f"build: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    # Cells build side by side, and the kit's DRC of each takes its share of the jobs
+    parallel = max(1, min(args.jobs, len(names)))
+    threads = max(1, args.jobs // parallel)
+
+    def one(cell):
+        if args.gds_only:
+            redraw(cell, progress)
+        else:
+            build(cell, progress, checks=not args.views_only, drc_threads=threads)
+
     failed = []
-    for cell in args.cells or cells():
-        try:
-            if args.gds_only:
-                redraw(cell)
-            else:
-                build(cell, checks=not args.views_only)
-        except BuildError as error:
-            print(f"build: {error}", file=sys.stderr)
-            failed.append(cell)
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        for cell, future in [(cell, pool.submit(one, cell)) for cell in names]:
+            try:
+                future.result()
+            except BuildError as error:
+                print(f"build: {error}", file=sys.stderr, flush=True)
+                failed.append(cell)
+    progress.close()
     return 1 if failed else 0

@@ -4,44 +4,34 @@
 
 import argparse
 import math
-import os
-import queue
-import shutil
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import BUILD, ROOT
 from . import config as signoff_config
+from . import edge_table
+from . import jobs as job_option
 from . import liberty
-from .cells import CellError, cell as cell_info
-from .kit import KitError, tech_dir
+from .cells import RECEIVER_CONFIG, CellError, cell as cell_info
+from .kit import KitError
+from .liberty import BASE_LOADS, BASE_SLEWS, RAMP_PER_SLEW
+from .ngspice import SpiceError, Workers, model_lines
+from .progress import Progress
 from .waveform import WaveformError, delay, integral, read_raw, transition, vector
 
-CONFIG = ROOT / "signoff" / "receivers.toml"
+CONFIG = RECEIVER_CONFIG
 EXTRACTED = BUILD / "extracted"
 RUNS = BUILD / "characterise"
 
-# Base grid, 5 by 5 and evenly spaced in log, in ns and pF
-BASE_SLEWS = (0.1, 0.562, 3.16, 17.8, 100.0)
-BASE_LOADS = (0.005, 0.0158, 0.05, 0.158, 0.5)
 MAX_POINTS = 7
 
 # A point this far off the straight line through its neighbours, as a share of the
 # largest of the three, marks a bend
 BEND = 0.02
 
-# Slew thresholds of the library, and the full ramp that gives a 10 to 90 % transition
-SLEW_LOW, SLEW_HIGH = 0.1, 0.9
-RAMP_PER_SLEW = 1 / (SLEW_HIGH - SLEW_LOW)
-
 # An output must end each edge within this share of its rail
 SETTLED = 0.01
-
-DIODES = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
-
 
 class CharacteriseError(Exception):
     pass
@@ -81,18 +71,6 @@ class Job:
 # -----------------------------------------------------------------------------
 # Decks
 # -----------------------------------------------------------------------------
-
-def model_lines(corner):
-    models = tech_dir("ngspice") / "models"
-    process = corner.process
-    return [
-        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
-        f".lib {models / 'cornerMOShv.lib'} mos_{process}",
-        f".lib {models / 'cornerRES.lib'} res_typ",
-        f".lib {models / 'cornerCAP.lib'} cap_typ",
-        f".lib {models / 'cornerDIO.lib'} {DIODES[process]}",
-    ]
-
 
 def supply_lines(job):
     return [f"V{port} {port} 0 {value!r}" for port, value in job.supplies().items()]
@@ -177,46 +155,6 @@ def leakage_deck(job):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-# -----------------------------------------------------------------------------
-# Running ngspice, one folder per worker
-# -----------------------------------------------------------------------------
-
-class Workers:
-    def __init__(self, root, count):
-        self.folders = queue.Queue()
-        spiceinit = (tech_dir("ngspice") / ".spiceinit").read_text().replace("$PDK/", "ihp-sg13g2/")
-        for index in range(count):
-            folder = root / f"worker{index}"
-            shutil.rmtree(folder, ignore_errors=True)
-            folder.mkdir(parents=True)
-            (folder / ".spiceinit").write_text(spiceinit)
-            self.folders.put(folder)
-
-    def run(self, deck_text, deck_name, read):
-        folder = self.folders.get()
-        try:
-            for old in folder.glob("*.raw"):
-                old.unlink()
-            deck = folder / deck_name
-            deck.write_text(deck_text)
-            log = folder / f"{deck.stem}.log"
-            with open(log, "w") as out:
-                result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                        stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-            text = log.read_text(errors="replace")
-            errors = [line for line in text.splitlines() if line.lower().startswith("error")]
-            if result.returncode != 0 or errors:
-                shown = "; ".join(errors[:3]) or f"exit code {result.returncode}"
-                raise CharacteriseError(f"{deck_name}: ngspice failed: {shown} (deck and log kept in {folder})")
-            return read(folder)
-        finally:
-            self.folders.put(folder)
-
-
-def worker_count():
-    return max(1, os.cpu_count() or 1)
 
 
 # -----------------------------------------------------------------------------
@@ -335,7 +273,18 @@ def table_rows(job, along_slew):
 # Runs
 # -----------------------------------------------------------------------------
 
-def run_points(workers, pool, jobs, wanted, progress):
+def outcome(job, step, future, progress, detail=""):
+    """The future's result, with a progress line either way."""
+    try:
+        result = future.result()
+    except Exception:
+        progress(job.label, step, "failed", detail)
+        raise
+    progress(job.label, step, "done", detail)
+    return result
+
+
+def run_points(workers, jobs, wanted, step, progress):
     """Simulate every (slew, loads) pair in wanted[job] and store the points."""
     futures = []
     for job in jobs:
@@ -347,37 +296,37 @@ def run_points(workers, pool, jobs, wanted, progress):
                 return {load: measure_point(job, read_raw(folder / name), slew, load)
                         for load, name in zip(loads, names)}
 
-            futures.append((job, slew, pool.submit(workers.run, deck, f"{job.cell.name}.sp", read)))
+            futures.append((job, slew, workers.submit(deck, f"{job.cell.name}.sp", read)))
     for job, slew, future in futures:
-        for load, point in future.result().items():
+        for load, point in outcome(job, step, future, progress, f"{slew} ns").items():
             job.points[(slew, load)] = point
-        progress(f"[{job.label}] {slew} ns done")
+    for job in jobs:
+        count = len(wanted[job])
+        progress(job.label, step, "done", f"{count} transition{'s' if count != 1 else ''}")
 
 
-def characterise(jobs, workers, progress=print):
-    with ThreadPoolExecutor(max_workers=worker_count()) as pool:
-        leak = [(job, pool.submit(workers.run, leakage_deck(job), f"{job.cell.name}_leakage.sp",
-                                  lambda folder, job=job: read_leakage(job, folder)))
-                for job in jobs]
-        for job, future in leak:
-            job.leakage = future.result()
-            progress(f"[{job.label}] leakage done")
+def characterise(jobs, workers, progress):
+    leak = [(job, workers.submit(leakage_deck(job), f"{job.cell.name}_leakage.sp",
+                                 lambda folder, job=job: read_leakage(job, folder)))
+            for job in jobs]
+    for job, future in leak:
+        job.leakage = outcome(job, "leakage", future, progress)
 
-        run_points(workers, pool, jobs, {job: [(s, job.loads) for s in job.slews] for job in jobs}, progress)
+    run_points(workers, jobs, {job: [(s, job.loads) for s in job.slews] for job in jobs}, "grid", progress)
 
-        # extra input transitions, then extra loads at every transition
-        wanted = {}
-        for job in jobs:
-            new = extra_points(job.slews, table_rows(job, along_slew=True))
-            wanted[job] = [(s, job.loads) for s in new]
-            job.slews = sorted(job.slews + new)
-        run_points(workers, pool, jobs, wanted, progress)
+    # extra input transitions, then extra loads at every transition
+    wanted = {}
+    for job in jobs:
+        new = extra_points(job.slews, table_rows(job, along_slew=True))
+        wanted[job] = [(s, job.loads) for s in new]
+        job.slews = sorted(job.slews + new)
+    run_points(workers, jobs, wanted, "slews", progress)
 
-        for job in jobs:
-            new = extra_points(job.loads, table_rows(job, along_slew=False))
-            wanted[job] = [(s, new) for s in job.slews] if new else []
-            job.loads = sorted(job.loads + new)
-        run_points(workers, pool, jobs, wanted, progress)
+    for job in jobs:
+        new = extra_points(job.loads, table_rows(job, along_slew=False))
+        wanted[job] = [(s, new) for s in job.slews] if new else []
+        job.loads = sorted(job.loads + new)
+    run_points(workers, jobs, wanted, "loads", progress)
     return jobs
 
 
@@ -398,11 +347,9 @@ def slews_from(first):
 
 def receiver_edge():
     """Fastest receiver output edge at out_core's input, from the table of lumen-hyst edges."""
-    from . import edges
-
     try:
-        return edges.fastest(edges.read_table(edges.TABLE))
-    except edges.EdgeError as error:
+        return edge_table.fastest(edge_table.read_table())
+    except edge_table.EdgeError as error:
         raise CharacteriseError(str(error)) from None
 
 
@@ -439,23 +386,29 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="lumen-hyst characterise",
                                      description="Liberty and Verilog from the netlists of signoff extract")
     parser.add_argument("--config", type=Path, default=CONFIG)
+    job_option.add_argument(parser)
     args = parser.parse_args(argv)
 
+    progress = Progress("characterise")
     try:
         config = signoff_config.load(args.config)
         jobs = make_jobs(config)
-        workers = Workers(RUNS / config.name, worker_count())
-        characterise(jobs, workers)
+        with Workers(RUNS / config.name, args.jobs) as workers:
+            characterise(jobs, workers, progress)
         for corner in config.corners:
             done = [job for job in jobs if job.corner is corner]
             path = liberty.write_library(config.name, corner, done, library_dir(corner))
-            print(path)
+            for job in done:
+                progress(job.label, "liberty", "done", str(path.relative_to(ROOT)))
+        typical = {job.cell.name: job.label for job in jobs if job.corner.process == "tt"}
         for path in liberty.write_verilog(jobs, BUILD / "verilog"):
-            print(path)
-    except (CharacteriseError, signoff_config.ConfigError, liberty.LibertyError,
+            progress(typical[path.stem], "verilog", "done", str(path.relative_to(ROOT)))
+    except (CharacteriseError, SpiceError, signoff_config.ConfigError, liberty.LibertyError,
             WaveformError, KitError) as error:
-        print(f"characterise: {error}", file=sys.stderr)
+        progress.close()
+        print(f"characterise: {error}", file=sys.stderr, flush=True)
         return 1
+    progress.close()
     return 0
 
 

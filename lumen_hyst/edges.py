@@ -8,36 +8,27 @@
 # of out_core's Liberty and sets the pulse of its stress bench.
 
 import argparse
-import csv
-import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-from . import BUILD, ROOT
+from . import BUILD
 from . import config as signoff_config
-from .cells import RECEIVERS
-from .characterise import (BASE_SLEWS, RAMP_PER_SLEW, RUNS, SLEW_HIGH, SLEW_LOW, CharacteriseError,
-                           Workers, model_lines, worker_count)
+from . import jobs as job_option
+from .cells import OUTPUT_CONFIG, RECEIVER_CONFIG, CellError, receivers
+from .edge_table import INCLUDE, EdgeError, write
 from .kit import KitError
+from .liberty import BASE_SLEWS, RAMP_PER_SLEW, SLEW_HIGH, SLEW_LOW
+from .ngspice import SpiceError, Workers, model_lines
+from .progress import Progress
 from .waveform import WaveformError, read_raw, transition, vector
 
-RECEIVER_CONFIG = ROOT / "signoff" / "receivers.toml"
-LOAD_CONFIG = ROOT / "signoff" / "out_core.toml"
 EXTRACTED = BUILD / "extracted"
-OUT = BUILD / "edges"
-TABLE = OUT / "edges.csv"
-INCLUDE = OUT / "fastest.inc"
+RUNS = BUILD / "characterise" / "edges"
 LOAD = "out_core"
 TEMPS = (-40, 27, 125)
 FALL_AT = 11e-9
 
 # the receivers' own fastest Liberty input, in ns
 DRIVE = BASE_SLEWS[0]
-
-
-class EdgeError(Exception):
-    pass
 
 
 def deck(entry, load_ports, corner, temp):
@@ -80,93 +71,56 @@ def measure(folder, rail):
     return {"rise": first, "fall": second} if starts_low else {"rise": second, "fall": first}
 
 
-def run(workers=None, progress=print):
+def run(jobs, progress):
     loaded = signoff_config.load(RECEIVER_CONFIG)
-    receivers = [entry for entry in loaded.cells if entry.name in RECEIVERS]
-    if not receivers:
+    drawn = [entry for entry in loaded.cells if entry.name in receivers()]
+    if not drawn:
         raise EdgeError(f"no receivers in {RECEIVER_CONFIG}")
-    for name in [entry.name for entry in receivers] + [LOAD]:
+    for name in [entry.name for entry in drawn] + [LOAD]:
         if not (EXTRACTED / f"{name}.spice").is_file():
             raise EdgeError(f"{EXTRACTED / (name + '.spice')} not found; run signoff extract first")
-    load_ports = [entry for entry in signoff_config.load(LOAD_CONFIG).cells if entry.name == LOAD][0].ports
+    load_ports = [entry for entry in signoff_config.load(OUTPUT_CONFIG).cells if entry.name == LOAD][0].ports
 
-    workers = workers or Workers(RUNS / "edges", worker_count())
-    jobs = [(entry, corner, temp) for entry in receivers for corner in loaded.corners for temp in TEMPS]
     rows = []
-    with ThreadPoolExecutor(max_workers=worker_count()) as pool:
+    with Workers(RUNS, jobs) as workers:
         futures = []
-        for entry, corner, temp in jobs:
-            text, rail = deck(entry, load_ports, corner, temp)
-            read = lambda folder, rail=rail: measure(folder, rail)
-            futures.append(((entry, corner, temp), pool.submit(workers.run, text, "edge.sp", read)))
-        for (entry, corner, temp), future in futures:
-            edges = future.result()
+        for entry in drawn:
+            for corner in loaded.corners:
+                for temp in TEMPS:
+                    text, rail = deck(entry, load_ports, corner, temp)
+                    read = lambda folder, rail=rail: measure(folder, rail)
+                    futures.append((entry, corner, temp, workers.submit(text, "edge.sp", read)))
+        for entry, corner, temp, future in futures:
+            label = f"{entry.name} {corner.name}"
+            try:
+                edges = future.result()
+            except (SpiceError, WaveformError):
+                progress(label, f"{temp:g} C", "failed")
+                raise
             rows.append({"cell": entry.name, "corner": corner.name, "temp": temp,
                          "rise_ns": edges["rise"] * 1e9, "fall_ns": edges["fall"] * 1e9})
-            progress(f"[{entry.name} {corner.name} {temp} C] rise {edges['rise'] * 1e12:.1f} ps, "
-                     f"fall {edges['fall'] * 1e12:.1f} ps")
-    return rows
-
-
-def fastest(rows):
-    """The fastest edge of the table, rounded down to three significant digits, in ns."""
-    if not rows:
-        raise EdgeError("no edges in the table")
-    least = min(min(row["rise_ns"], row["fall_ns"]) for row in rows)
-    if least <= 0:
-        raise EdgeError(f"an edge of {least} ns is no edge")
-    scale = 10 ** (math.floor(math.log10(least)) - 2)
-    return math.floor(least / scale) * scale
-
-
-def write(rows, table=TABLE, include=INCLUDE):
-    table.parent.mkdir(parents=True, exist_ok=True)
-    with open(table, "w", newline="") as out:
-        writer = csv.DictWriter(out, fieldnames=["cell", "corner", "temp", "rise_ns", "fall_ns"])
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({**row, "rise_ns": f"{row['rise_ns']:.5f}", "fall_ns": f"{row['fall_ns']:.5f}"})
-    edge = fastest(rows)
-    include.write_text(f"* Fastest receiver output edge into out_core, written by lumen-hyst edges\n"
-                       f".param fastest_transition = {edge:.6g}n\n")
-    return edge
-
-
-def read_table(table=TABLE):
-    """Rows of a table that this command wrote; a missing or garbled table is an error."""
-    table = Path(table)
-    if not table.is_file():
-        raise EdgeError(f"{table} not found; run lumen-hyst edges first")
-    rows = []
-    with open(table, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != ["cell", "corner", "temp", "rise_ns", "fall_ns"]:
-            raise EdgeError(f"{table}: header {reader.fieldnames} is not this command's")
-        for number, row in enumerate(reader, start=2):
-            try:
-                rows.append({"cell": row["cell"], "corner": row["corner"], "temp": float(row["temp"]),
-                             "rise_ns": float(row["rise_ns"]), "fall_ns": float(row["fall_ns"])})
-            except (TypeError, ValueError):
-                raise EdgeError(f"{table}:{number}: unparsed row {row}") from None
+            progress(label, f"{temp:g} C", "done",
+                     f"rise {edges['rise'] * 1e12:.1f} ps, fall {edges['fall'] * 1e12:.1f} ps")
     return rows
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lumen-hyst edges",
                                      description="Fastest receiver output edge into out_core")
-    parser.parse_args(argv)
-    try:
-        rows = run()
-        edge = write(rows)
-    except (EdgeError, CharacteriseError, signoff_config.ConfigError, WaveformError, KitError) as error:
-        print(f"edges: {error}", file=sys.stderr)
-        return 1
+    job_option.add_argument(parser)
+    args = parser.parse_args(argv)
 
-    print(f"{'cell':<16} {'corner':<6} {'temp':>5} {'rise ps':>8} {'fall ps':>8}")
-    for row in rows:
-        print(f"{row['cell']:<16} {row['corner']:<6} {row['temp']:>5} "
-              f"{row['rise_ns'] * 1e3:>8.1f} {row['fall_ns'] * 1e3:>8.1f}")
-    print(f"fastest edge {edge * 1e3:.3g} ps, in {INCLUDE}")
+    progress = Progress("edges")
+    try:
+        rows = run(args.jobs, progress)
+        edge = write(rows)
+    except (EdgeError, SpiceError, CellError, signoff_config.ConfigError, WaveformError,
+            KitError) as error:
+        progress.close()
+        print(f"edges: {error}", file=sys.stderr, flush=True)
+        return 1
+    progress.close()
+    print(f"edges: fastest edge {edge * 1e3:.3g} ps, in {INCLUDE}", flush=True)
     return 0
 
 

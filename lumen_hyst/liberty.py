@@ -16,6 +16,14 @@ CAPACITANCE = 1e-12
 ENERGY = 1e-12
 LEAKAGE = 1e-12
 
+# Base index, 5 by 5 and evenly spaced in log, in ns and pF
+BASE_SLEWS = (0.1, 0.562, 3.16, 17.8, 100.0)
+BASE_LOADS = (0.005, 0.0158, 0.05, 0.158, 0.5)
+
+# Slew thresholds, and the full ramp that gives a 10 to 90 % transition
+SLEW_LOW, SLEW_HIGH = 0.1, 0.9
+RAMP_PER_SLEW = 1 / (SLEW_HIGH - SLEW_LOW)
+
 # Point of the typical corner whose delays the Verilog model carries
 VERILOG_SLEW = 1.0
 VERILOG_LOAD = 0.1
@@ -30,12 +38,22 @@ def number(value):
 
 
 def volts_name(value):
-    return f"{value:g}".replace(".", "p").replace("-", "m")
+    """1.2 as 1p2, 3.0 as 3p0 and 1.08 as 1p08, as in the kit's library names."""
+    text = f"{value:g}"
+    return (text if "." in text else f"{text}.0").replace(".", "p")
 
 
-def library_name(config_name, corner):
-    return (f"lumen_hyst_{config_name}_{corner.name}_{volts_name(corner.vdd)}V_"
-            f"{volts_name(corner.temp)}C")
+def temp_name(value):
+    return f"{value:g}".replace("-", "m")
+
+
+def library_name(config_name, corner, supplies):
+    """Core and IO supplies in the name, as the kit's sg13g2_io libraries give them."""
+    for port in ("vdd", "iovdd"):
+        if port not in supplies:
+            raise LibertyError(f"{config_name} {corner.name}: no {port} supply to name the library by")
+    return (f"lumen_hyst_{config_name}_{corner.name}_{volts_name(supplies['vdd'])}V_"
+            f"{volts_name(supplies['iovdd'])}V_{temp_name(corner.temp)}C")
 
 
 def cell_area(cell_name, lef_dir=BUILD / "lef"):
@@ -103,10 +121,10 @@ def header(name, corner, supplies):
         "  input_threshold_pct_rise : 50;",
         "  output_threshold_pct_fall : 50;",
         "  output_threshold_pct_rise : 50;",
-        "  slew_lower_threshold_pct_fall : 10;",
-        "  slew_lower_threshold_pct_rise : 10;",
-        "  slew_upper_threshold_pct_fall : 90;",
-        "  slew_upper_threshold_pct_rise : 90;",
+        f"  slew_lower_threshold_pct_fall : {SLEW_LOW * 100:g};",
+        f"  slew_lower_threshold_pct_rise : {SLEW_LOW * 100:g};",
+        f"  slew_upper_threshold_pct_fall : {SLEW_HIGH * 100:g};",
+        f"  slew_upper_threshold_pct_rise : {SLEW_HIGH * 100:g};",
         "  slew_derate_from_library : 1;",
         "  nom_process : 1;",
         f"  nom_temperature : {number(corner.temp)};",
@@ -169,6 +187,7 @@ def cell_group(job, area):
     lines = [
         f"  cell ({info.name}) {{",
         f"    area : {number(area)};",
+        f'    cell_footprint : "{info.footprint}";',
         "    dont_touch : true;",
         "    dont_use : true;",
     ]
@@ -226,12 +245,13 @@ def powers(job):
 def write_library(config_name, corner, jobs, out_dir, lef_dir=BUILD / "lef"):
     if not jobs:
         raise LibertyError(f"corner {corner.name}: no cells to write")
-    name = library_name(config_name, corner)
     supplies = {}
     for job in jobs:
         for port, value in job.supplies().items():
             if supplies.setdefault(port, value) != value:
-                raise LibertyError(f"{name}: {port} is {supplies[port]} V in one cell and {value} V in another")
+                raise LibertyError(f"{config_name} {corner.name}: {port} is {supplies[port]} V in one "
+                                   f"cell and {value} V in another")
+    name = library_name(config_name, corner, supplies)
 
     lines = header(name, corner, supplies)
     for job in jobs:

@@ -4,7 +4,7 @@ v {xschem version=3.4.7 file_version=1.2
 # =============================================================================
 }
 G {}
-K {}
+K {function="!A"}
 V {}
 S {}
 E {}

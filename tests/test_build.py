@@ -38,6 +38,13 @@ print("deck finished")
 """
 
 
+class Steps(list):
+    """Progress of a build, as (step, status) pairs."""
+
+    def __call__(self, cell, step, status="done", detail=""):
+        self.append((step, status))
+
+
 def lumen(*args):
     return subprocess.run([sys.executable, "-m", "lumen_hyst.cli", *args], cwd=ROOT,
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
@@ -98,17 +105,23 @@ def test_cells_lists_drawn_cells():
     assert CELL in build.cells()
 
 
-def test_cells_need_schematic_and_layout(sandbox):
+def test_cells_come_from_the_configurations_only(sandbox):
     drawn = build.cells()
     (sandbox / "layout" / "st_layout_only.py").write_text(SILENT_GENERATOR)
-    (sandbox / "schem" / "st_schematic_only.sch").write_text("")
+    (sandbox / "schem" / "st_layout_only.sch").write_text("")
     assert build.cells() == drawn
-    assert CELL in drawn
+
+
+@pytest.mark.parametrize("folder, name", [("layout", f"{CELL}.py"), ("schem", f"{CELL}.sch")])
+def test_configured_cell_without_its_sources_fails(sandbox, folder, name):
+    (sandbox / folder / name).unlink()
+    with pytest.raises(build.BuildError, match=f"{CELL}: setup failed: .*{name} not found"):
+        build.cells()
 
 
 def test_unknown_cell_raises_setup_error(sandbox):
     with pytest.raises(build.BuildError, match="nosuchcell: setup failed") as caught:
-        build.build("nosuchcell", progress=lambda line: None)
+        build.build("nosuchcell", Steps())
     assert caught.value.step == "setup"
     assert caught.value.cell == "nosuchcell"
 
@@ -119,14 +132,14 @@ def test_unknown_cell_raises_setup_error(sandbox):
 
 def test_redraw_needs_the_cdl(sandbox):
     with pytest.raises(build.BuildError, match=f"{CELL}: layout failed: .*{CELL}.cdl not found"):
-        build.redraw(CELL, progress=lambda line: None)
+        build.redraw(CELL, Steps())
 
 
 def test_redraw_draws_only_the_layout(sandbox):
     build.step_netlist(CELL)
-    steps = []
-    build.redraw(CELL, progress=steps.append)
-    assert steps == [f"[{CELL}] layout"]
+    steps = Steps()
+    build.redraw(CELL, steps)
+    assert steps == [("layout", "done")]
     assert (sandbox / "build" / "gds" / f"{CELL}.gds").is_file()
     assert sorted(p.name for p in (sandbox / "build").iterdir()) == ["cdl", "gds", "logs"]
 
@@ -137,13 +150,13 @@ def test_redraw_draws_only_the_layout(sandbox):
 
 def test_failing_generator_names_layout(sandbox):
     (sandbox / "layout" / f"{CELL}.py").write_text(FAILING_GENERATOR)
-    steps = []
+    steps = Steps()
     with pytest.raises(build.BuildError, match=f"{CELL}: layout failed") as caught:
-        build.build(CELL, checks=False, progress=steps.append)
+        build.build(CELL, steps, checks=False)
 
     assert caught.value.step == "layout"
     assert caught.value.cell == CELL
-    assert steps == [f"[{CELL}] netlist", f"[{CELL}] layout"]
+    assert steps == [("netlist", "done"), ("layout", "failed")]
     assert (sandbox / "build" / "cdl" / f"{CELL}.cdl").is_file()
     log = sandbox / "build" / "logs" / f"{CELL}.layout.log"
     assert str(log) in str(caught.value)
@@ -166,7 +179,7 @@ def test_generator_writing_nothing_names_layout(sandbox):
 def test_failing_deck_names_drc(fake_deck, sandbox, deck, words):
     fake_deck.write_text(deck)
     with pytest.raises(build.BuildError, match=f"{CELL}: drc failed: {words}") as caught:
-        build.step_drc(CELL, sandbox / "cell.gds")
+        build.step_drc(CELL, sandbox / "cell.gds", 1)
     assert caught.value.step == "drc"
 
 
@@ -174,18 +187,18 @@ def test_drc_violations_stop_the_build(fake_deck, sandbox, monkeypatch):
     fake_deck.write_text(VIOLATING_DECK)
     monkeypatch.setattr(build, "step_netlist", lambda cell: sandbox / "cell.cdl")
     monkeypatch.setattr(build, "step_layout", lambda cell, cdl_path: sandbox / "cell.gds")
-    steps = []
+    steps = Steps()
     with pytest.raises(build.BuildError, match="M1.a") as caught:
-        build.build(CELL, progress=steps.append)
+        build.build(CELL, steps)
     assert caught.value.step == "drc"
-    assert steps[-1] == f"[{CELL}] drc"
+    assert steps[-1] == ("drc", "failed")
 
 
 def test_missing_interpreter_names_drc(fake_deck, sandbox, monkeypatch):
     fake_deck.write_text(VIOLATING_DECK)
     monkeypatch.setattr(build, "python_exe", lambda: str(sandbox / "no-python"))
     with pytest.raises(build.BuildError, match=f"{CELL}: drc failed: .*no-python not found") as caught:
-        build.step_drc(CELL, sandbox / "cell.gds")
+        build.step_drc(CELL, sandbox / "cell.gds", 1)
     assert caught.value.step == "drc"
 
 
@@ -193,5 +206,18 @@ def test_build_command_reports_failed_step(fake_deck, sandbox, monkeypatch, caps
     fake_deck.write_text(VIOLATING_DECK)
     monkeypatch.setattr(build, "step_netlist", lambda cell: sandbox / "cell.cdl")
     monkeypatch.setattr(build, "step_layout", lambda cell, cdl_path: sandbox / "cell.gds")
-    assert build.main([CELL]) == 1
-    assert f"build: {CELL}: drc failed: violations of" in capsys.readouterr().err
+    assert build.main([CELL, "--jobs", "1"]) == 1
+    out, err = capsys.readouterr()
+    assert f"build: {CELL}: drc failed: violations of" in err
+    assert out.splitlines()[-2].split() == [CELL, "done", "done", "failed"]
+
+
+def test_drc_takes_the_jobs_as_threads(fake_deck, sandbox, monkeypatch):
+    fake_deck.write_text("import sys\nprint(' '.join(sys.argv))\nprint('No DRC violations detected')\n")
+    monkeypatch.setattr(build, "step_netlist", lambda cell: sandbox / "cell.cdl")
+    monkeypatch.setattr(build, "step_layout", lambda cell, cdl_path: sandbox / "cell.gds")
+    monkeypatch.setattr(build, "step_lvs", lambda cell, gds_path, cdl_path: None)
+    monkeypatch.setattr(build, "step_extract", lambda cell, gds_path: None)
+    monkeypatch.setattr(build, "step_lef", lambda cell, gds_path: None)
+    assert build.main([CELL, "--jobs", "3"]) == 0
+    assert "--mp=3" in (sandbox / "build" / "logs" / f"{CELL}.drc.log").read_text()

@@ -4,9 +4,10 @@
 
 import pytest
 
-from lumen_hyst import characterise, edges
+from lumen_hyst import characterise, edge_table
 from lumen_hyst.characterise import BASE_SLEWS, CharacteriseError, slews_from
-from lumen_hyst.edges import EdgeError, fastest, measure, read_table, write
+from lumen_hyst.edge_table import EdgeError, fastest, read_table, write
+from lumen_hyst.edges import measure
 
 from test_waveform import NS, pulse, raw_text
 
@@ -97,7 +98,7 @@ def test_first_transition_outside_the_range_fails(first):
 
 
 def test_out_core_needs_the_edge_table(tmp_path, monkeypatch):
-    monkeypatch.setattr(edges, "TABLE", tmp_path / "edges.csv")
+    monkeypatch.setattr(edge_table, "TABLE", tmp_path / "edges.csv")
     with pytest.raises(CharacteriseError, match="run lumen-hyst edges first"):
         characterise.receiver_edge()
 
@@ -108,7 +109,7 @@ def test_out_core_jobs_start_at_the_fastest_edge(tmp_path, monkeypatch):
     table = tmp_path / "edges.csv"
     write(rows((0.2, 0.0655), (0.1, 0.3)), table, tmp_path / "fastest.inc")
     (tmp_path / "out_core.spice").write_text("* stand-in\n")
-    monkeypatch.setattr(edges, "TABLE", table)
+    monkeypatch.setattr(edge_table, "TABLE", table)
     monkeypatch.setattr(characterise, "EXTRACTED", tmp_path)
     jobs = characterise.make_jobs(config.load(ROOT / "signoff" / "out_core.toml"))
     assert [job.slews[0] for job in jobs] == [0.0655, 0.0655]

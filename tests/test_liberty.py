@@ -125,11 +125,42 @@ def test_units_leakage_and_capacitance(tmp_path, lef_dir):
     assert "area : 3600;" in text
 
 
-def test_library_is_named_by_corner(tmp_path, lef_dir):
+def test_library_is_named_by_corner_and_both_supplies(tmp_path, lef_dir):
     made = job()
     path = write_library("receivers", made.corner, [made], tmp_path / "lib", lef_dir)
-    assert path.name == "lumen_hyst_receivers_typ_3p3V_27C.lib"
-    assert library_name("receivers", made.corner) in path.read_text()
+    assert path.name == "lumen_hyst_receivers_typ_1p2V_3p3V_27C.lib"
+    assert "library (lumen_hyst_receivers_typ_1p2V_3p3V_27C) {" in path.read_text()
+
+
+@pytest.mark.parametrize("vdd, iovdd, temp, name", [
+    (1.08, 3.0, 125, "lumen_hyst_out_core_slow_1p08V_3p0V_125C"),
+    (1.32, 3.6, -40, "lumen_hyst_out_core_slow_1p32V_3p6V_m40C"),
+    (1.0, 3.3, 0, "lumen_hyst_out_core_slow_1p0V_3p3V_0C"),
+])
+def test_supplies_are_named_as_the_kit_names_them(vdd, iovdd, temp, name):
+    corner = Corner("slow", "ss", vdd, temp, {}, [])
+    assert library_name("out_core", corner, {"vdd": vdd, "iovdd": iovdd, "vss": 0}) == name
+
+
+def test_core_and_io_supplies_are_not_swapped():
+    corner = Corner("typ", "tt", 3.3, 27, {}, [])
+    name = library_name("receivers", corner, {"iovdd": 3.3, "vdd": 1.2})
+    assert name.endswith("_1p2V_3p3V_27C")
+
+
+@pytest.mark.parametrize("supplies", [{"vdd": 1.2}, {"iovdd": 3.3}, {}])
+def test_library_without_both_supplies_fails(supplies):
+    with pytest.raises(LibertyError, match="supply to name the library by"):
+        library_name("receivers", Corner("typ", "tt", 3.3, 27, {}, []), supplies)
+
+
+def test_receivers_share_a_footprint_apart_from_out_core(tmp_path, lef_dir):
+    made, other = job(), job(sense="non-inverting", name="st_other")
+    text = written(tmp_path, lef_dir, [made, other])
+    assert text.count('cell_footprint : "receiver";') == 2
+    stage = job(name="out_core")
+    stage.cell = Cell("out_core", "non-inverting", power="vdd", ground="vss", footprint="out_core")
+    assert 'cell_footprint : "out_core";' in written(tmp_path, lef_dir, [stage])
 
 
 def test_cells_with_different_supplies_fail(tmp_path, lef_dir):
