@@ -2,54 +2,63 @@
 # Makefile    Build, sign off and test the receiver library
 # =============================================================================
 
-CELLS   := $(filter $(basename $(notdir $(wildcard layout/*.py))),$(basename $(notdir $(wildcard schem/*.sch))))
-SETUP   := build/.setup
-LUMEN   := python3 -m lumen_hyst.cli
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+LUMEN   := $(PYTHON) -m lumen_hyst.cli
+SETUP   := $(VENV)/.installed
 CONFIGS := signoff/receivers.toml signoff/out_core.toml
+JOBS    ?= $(shell nproc)
+
+# The cells of the configurations, so that a new receiver is listed once
+CELLS    = $(shell python3 -m lumen_hyst.cells)
+
+# Benches and fault builds that signoff starts find the clone's own package
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PYTHONUNBUFFERED := 1
+
+ifeq ($(shell echo '$(JOBS)' | grep -xE '[1-9][0-9]*'),)
+$(error JOBS must be a whole number of 1 or more, not '$(JOBS)')
+endif
 
 .PHONY: all setup netlist cells ci-cells characterise views signoff test clean
 
-all: cells characterise signoff
+# Each layout is checked once, inside signoff run, as in CI
+all: ci-cells characterise signoff
 
 setup: $(SETUP)
 
 $(SETUP): tools/setup.sh pyproject.toml
 	bash tools/setup.sh
-	@mkdir -p build && touch $@
+	@touch $@
 
 netlist: $(SETUP)
 	$(LUMEN) netlist
 
 # Interactive build: layout, kit DRC and LVS, extraction and LEF of every cell
 cells: $(SETUP)
-	$(LUMEN) build $(CELLS)
+	$(LUMEN) build --jobs $(JOBS) $(CELLS)
 
-# CI build: DRC and LVS are left to signoff, so each layout is checked once
+# Layout, extraction and LEF only; DRC and LVS are left to signoff
 ci-cells: $(SETUP)
-	$(LUMEN) build --views-only $(CELLS)
+	$(LUMEN) build --jobs $(JOBS) --views-only $(CELLS)
 
 # Liberty and Verilog from the netlists that signoff extracts from the layouts;
 # out_core's fastest transition follows the receivers' fastest edge into it
 characterise: $(SETUP)
 	signoff extract signoff/receivers.toml
 	signoff extract signoff/out_core.toml
-	$(LUMEN) characterise
-	$(LUMEN) edges
-	$(LUMEN) characterise --config signoff/out_core.toml
+	$(LUMEN) characterise --jobs $(JOBS)
+	$(LUMEN) edges --jobs $(JOBS)
+	$(LUMEN) characterise --jobs $(JOBS) --config signoff/out_core.toml
 
-views:
-	mkdir -p lef verilog
-	cp build/lef/*.lef lef/
-	rm -rf lib
-	cp -r build/lib lib
-	cp build/verilog/*.v verilog/
+views: $(SETUP)
+	$(LUMEN) views $(CONFIGS)
 
 signoff: $(SETUP)
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	tools/signoff.sh $(CONFIGS)
 
 test: $(SETUP)
-	python3 -m pytest -q
+	$(PYTHON) -m pytest -q
 
 clean:
 	rm -rf build

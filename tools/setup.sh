@@ -1,14 +1,20 @@
 #!/usr/bin/env bash
 # =============================================================================
-# setup.sh    Install what the project needs on a fresh machine
+# setup.sh    Install what the project needs into the clone
 # =============================================================================
 set -euo pipefail
+cd "$(dirname "$0")/.."
+
+venv=.venv
 
 # Debian packages
 missing=()
 for tool in make patch git; do
     command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
 done
+if ! python3 -c 'import ensurepip, venv' >/dev/null 2>&1; then
+    missing+=("python3-venv")
+fi
 if [ ${#missing[@]} -gt 0 ]; then
     apt-get update -q
     DEBIAN_FRONTEND=noninteractive apt-get install -y -q "${missing[@]}"
@@ -26,5 +32,9 @@ if [ ! -d "${PDK_ROOT:-}/ihp-sg13g2" ]; then
     exit 1
 fi
 
-# Python package and test runner
-python3 -m pip install -q -e ".[test]"
+# Package and test runner in a virtual environment of this clone, so that two
+# clones never share an entry point and the system interpreter is left alone
+if [ ! -x "$venv/bin/python" ]; then
+    python3 -m venv "$venv"
+fi
+"$venv/bin/python" -m pip install -q --disable-pip-version-check -e ".[test]"
