@@ -25,8 +25,8 @@ Vio    iovdd 0 {vio}
 Vcore  vdd   0 {vdd}
 Va     a     0 dc 0 pwl(0 0 1n 0 {1n + ramp} {vio} 21n {vio} {21n + ramp} 0)
 Vra    ra    0 pwl(0 0 1n 0 101n {vio} 201n {vio} 301n 0)
-Cload  y     0 5f
-Cloadr yr    0 5f
+Cload  y     0 50f
+Cloadr yr    0 50f
 Iload  y     0 dc 0
 
 .control

@@ -22,7 +22,7 @@ from lumen_hyst.waveform import read_raw
 from simulate import CASES, printed, run_deck, schematic_folder
 
 EDGE = 0.06
-LOAD = 0.005
+LOAD = 0.05
 HEADER = [".lib cornerMOShv.lib mos_tt", ".lib cornerMOSlv.lib mos_tt", ".temp -40", ".param vdd=1.2 vio=3.3"]
 PAIRS = ("gate", "drain", "gate_drain", "gate_vdd", "drain_vdd")
 
