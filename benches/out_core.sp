@@ -53,7 +53,7 @@ alter Va dc = 0
 * both drives, up and down
 tran 1p 400n 0 50p
 wrdata pulse.txt v(a) v(xdut.tg) v(y) v(vdd)
-wrdata receiver.txt v(ry) v(xrxc.tg) v(yr) v(vdd)
+wrdata receiver.txt v(ra) v(xrxc.tg) v(yr) v(vdd)
 .endc
 
 .end

@@ -28,7 +28,9 @@ CORE_LEVELS = ("supply", "voh", "vol")
 # source and bulk of its NMOS and PMOS
 DRIVES = {
     "pulse.txt": ("v(a)", "v(xdut.tg)", "v(y)"),
-    "receiver.txt": ("v(ry)", "v(xrxc.tg)", "v(yr)"),
+    # Edges are parted at the receiver's input ra, because its output ry
+    # overshoots iovdd and has no flat top to part them.
+    "receiver.txt": ("v(ra)", "v(xrxc.tg)", "v(yr)"),
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

@@ -79,6 +79,23 @@ def test_stress_peaks_follow_their_own_edge(root):
     assert 21e-9 < falling.time < 23e-9
 
 
+def test_receiver_drive_kicks_on_each_ramp(root, bench):
+    from lumen_hyst.benches import thin_devices
+    from lumen_hyst.thresholds import read_columns
+
+    names = ["time", "v(ra)", "v(xrxc.tg)", "v(yr)", "v(vdd)"]
+    columns = read_columns(root / "receiver.txt", names)
+    rising, falling = edge_peaks(columns["time"], columns, thin_devices("v(xrxc.tg)", "v(yr)"), "v(ra)")
+
+    # the receiver's input ramps up from 1 to 101 ns and down from 201 to 301 ns
+    assert 1e-9 < rising.time < 101e-9
+    assert 201e-9 < falling.time < 301e-9
+
+    # out_core's A switches once on each ramp, and each switch kicks tg past a rail
+    for edge in ("rise", "fall"):
+        assert bench[f"lv_stress_receiver_{edge}"] > 1.2 + 0.02
+
+
 def test_delay_of_each_edge_agrees(root, measured):
     _, values = measured
     loaded = config.load(ROOT / "signoff" / "out_core.toml")
