@@ -105,18 +105,20 @@ out_core carries a receiver's 3.3 V output into the 1.2 V core. Its first stage 
 
 The 3.3 V edge of the first stage drives the NMOS gate of the second with a full swing but its PMOS gate with only 1.2 V, so the second stage's output falls fast, and the gate-drain overlap of the third stage kicks tg below ground when A falls. The second and third stages are therefore small (0.3 um NMOS, 1 and 0.6 um PMOS), and the thin driver's own gate loads tg. A sketch of the chain on its own (a deck not kept in the repository) at tt, -40 C and a 60 ps input edge gave 1.44 V across the thin PMOS with every stage at 1 to 2 um and 1.26 V with these sizes, while the delay grew from 0.6 to 1.1 ns.
 
-The spec bench, benches/out_core.sp, drives one copy of out_core with a full 0 to vio to 0 pulse at the fastest transition of its Liberty, and another from the output of an extracted st_conventional whose input ramps up and down in 100 ns. The post script takes the largest voltage between any two terminals of the thin NMOS and PMOS over each edge of each drive, and lv_stress is the largest of the four. It also gives the swing with 5 fF and the 10 uA load opposing each state. The figures after extraction are listed in the next table, from `signoff run signoff/out_core.toml` at commit 8ea5132.
+The spec bench, benches/out_core.sp, drives one copy of out_core with a full 0 to vio to 0 pulse at the fastest transition of its Liberty, and another from the output of an extracted st_conventional whose input ramps up and down in 100 ns. The post script takes the largest voltage between any two terminals of the thin NMOS and PMOS over each edge of each drive, and lv_stress is the largest of the four. Both copies of out_core drive 50 fF, the load of the locked swing row, and the swing is taken with the 10 uA load opposing each state. The figures after extraction are listed in the next table, from `signoff run signoff/out_core.toml --only spec -v` at commit 004b49e.
 
-The stress of the receiver drive is named by the edge of the receiver's own input, so that with the inverting st_conventional its rising input makes out_core's A fall. lv_stress is met with 60 mV to spare at the typical corner, whose 1.2 V supply leaves the least room. The swing holds the locked 0.98 at every point.
+The stress of the receiver drive is named by the edge of the receiver's own input, so that with the inverting st_conventional its rising input makes out_core's A fall. lv_stress is met with 58 mV to spare at the typical corner, whose 1.2 V supply leaves the least room. The swing holds the locked 0.98 at every point.
 
 | Corner | Temp (C) | Swing | Pulse, A rising (V) | Pulse, A falling (V) | Receiver, input rising (V) | Receiver, input falling (V) | lv_stress (V) |
 |---|---|---|---|---|---|---|---|
-| typ, 1.2 V | -40 | 0.9936 | 1.255 | 1.260 | 1.258 | 1.200 | 1.260 |
-| typ, 1.2 V | 27 | 0.9930 | 1.254 | 1.259 | 1.258 | 1.200 | 1.259 |
-| typ, 1.2 V | 125 | 0.9921 | 1.252 | 1.259 | 1.200 | 1.254 | 1.259 |
-| slow, 1.08 V | -40 | 0.9905 | 1.130 | 1.133 | 1.080 | 1.131 | 1.133 |
-| slow, 1.08 V | 27 | 0.9898 | 1.130 | 1.131 | 1.080 | 1.132 | 1.132 |
-| slow, 1.08 V | 125 | 0.9886 | 1.130 | 1.130 | 1.080 | 1.129 | 1.130 |
+| typ, 1.2 V | -40 | 0.9936 | 1.255 | 1.262 | 1.260 | 1.253 | 1.262 |
+| typ, 1.2 V | 27 | 0.9930 | 1.254 | 1.261 | 1.257 | 1.254 | 1.261 |
+| typ, 1.2 V | 125 | 0.9921 | 1.252 | 1.259 | 1.254 | 1.251 | 1.259 |
+| slow, 1.08 V | -40 | 0.9905 | 1.130 | 1.133 | 1.131 | 1.129 | 1.133 |
+| slow, 1.08 V | 27 | 0.9898 | 1.130 | 1.132 | 1.132 | 1.130 | 1.132 |
+| slow, 1.08 V | 125 | 0.9886 | 1.130 | 1.130 | 1.129 | 1.129 | 1.130 |
+
+Against the 5 fF run at commit 8ea5132, no stress figure moved by more than 2 mV (lv_stress at typ and -40 C rose from 1.260 to 1.262 V), and the swing did not move. That run parted the receiver drive at the receiver's output, whose overshoot left one edge of each pair at the supply, so only the larger receiver figure of each pair compares.
 
 The fastest output edge of every drawn receiver, extracted and loaded by an extracted out_core, is found by `lumen-hyst edges`. It drives each receiver from the fastest input of the receivers' Liberty (0.1 ns) at both CI corners and -40, 27 and 125 C, writes the table build/edges/edges.csv and the fastest edge, rounded down, to build/edges/fastest.inc. The characteriser starts out_core's transition index at that edge, and the spec bench pulses A at it, so a faster receiver moves both. The edges at commit 8ea5132 are listed in the next table.
 
@@ -143,7 +145,7 @@ The fastest output edge of every drawn receiver, extracted and loaded by an extr
 
 The fastest is st_steyaert's rising output at the typical corner and -40 C, so out_core's transition index starts at 88.4 ps.
 
-tests/test_out_core_agreement.py runs the spec bench and the characteriser's deck on the schematics at tt, -40 C and a 60 ps edge and compares them with ngspice's own measure in a deck of different timing. The stress of each edge agrees within 4 mV, well inside the 10 mV between the two edges, and each peak lies just after its own edge. The rising and falling delays agree within 2 %, against a difference of 0.3 ns between them. tests/test_stress.py shows with two synthetic drives, one kicked harder on each edge, that a reading taken on the rising edge alone misses the falling peak.
+tests/test_out_core_agreement.py runs the spec bench and the characteriser's deck on the schematics at tt, -40 C and a 60 ps edge and compares them with ngspice's own measure in a deck of different timing. The stress of each edge agrees within 4 mV, well inside the 10 mV between the two edges, and each peak lies just after its own edge. The rising and falling delays agree within 2 %, against a difference of 0.3 ns between them. The same test shows that the receiver drive kicks tg past a rail on each ramp of the receiver's input. tests/test_stress.py shows with two synthetic drives, one kicked harder on each edge, that a reading taken on the rising edge alone misses the falling peak.
 
 ## 7. Checks left to other levels
 
