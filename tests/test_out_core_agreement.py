@@ -59,11 +59,22 @@ def stress_of(values, edge):
     return max(peaks)
 
 
+STRESS_TOLERANCE = 0.004
+DELAY_TOLERANCE = 0.02
+
+
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_stress_of_each_edge_agrees(bench, measured, edge):
     _, values = measured
-    # the two edges differ by about 10 mV, so 4 mV still tells them apart
-    assert bench[f"lv_stress_pulse_{edge}"] == pytest.approx(stress_of(values, edge), abs=0.004)
+    assert bench[f"lv_stress_pulse_{edge}"] == pytest.approx(stress_of(values, edge), abs=STRESS_TOLERANCE)
+
+
+def test_edges_differ_by_more_than_the_tolerance(measured):
+    """So that a reading taken on the other edge cannot pass."""
+    _, values = measured
+    assert abs(stress_of(values, "rise") - stress_of(values, "fall")) > 2 * STRESS_TOLERANCE
+    rise, fall = values["delay_rise"], values["delay_fall"]
+    assert abs(rise - fall) > 2 * DELAY_TOLERANCE * max(rise, fall)
 
 
 def test_stress_peaks_follow_their_own_edge(root):
@@ -106,5 +117,5 @@ def test_delay_of_each_edge_agrees(root, measured):
     point = workers.run(transient_deck(made, EDGE, [LOAD], ["load0.raw"]), "point.sp",
                         lambda folder: measure_point(made, read_raw(folder / "load0.raw"), EDGE, LOAD))
     # non-inverting: A rising makes Y rise
-    assert point["in_rise"]["delay"] == pytest.approx(values["delay_rise"], rel=0.02)
-    assert point["in_fall"]["delay"] == pytest.approx(values["delay_fall"], rel=0.02)
+    assert point["in_rise"]["delay"] == pytest.approx(values["delay_rise"], rel=DELAY_TOLERANCE)
+    assert point["in_fall"]["delay"] == pytest.approx(values["delay_fall"], rel=DELAY_TOLERANCE)
