@@ -36,8 +36,8 @@ The cells drawn so far are listed in the next table.
 
 | Cell | Topology | Sense | Width |
 |---|---|---|---|
-| st_conventional | conventional six-transistor trigger (thesis, Section 6.1) | inverting | 20 um |
-| st_steyaert | Steyaert trigger (paper, Section 2.2), two inverters with a feedback NMOS from the inner node to iovss | non-inverting | 20 um |
+| st_conventional | conventional six-transistor trigger (the thesis "Design of High-Speed Low Voltage CMOS Schmitt Trigger", Section 6.1) | inverting | 20 um |
+| st_steyaert | Steyaert trigger (the paper "Accurate Analysis and Design of Integrated Single Input Schmitt Trigger Circuits", Section 2.2), two inverters with a feedback NMOS from the inner node to iovss | non-inverting | 20 um |
 | st_alsarawi | Al-Sarawi low-power trigger (paper, Section 2.4), input pair on the inner rails vn and vp, PMOS pair in an n-well on vp | inverting | 20 um |
 | out_core | output stage into the 1.2 V core: a thick-oxide inverter on iovdd, two thick-oxide inverters on vdd, a thin-oxide inverter on vdd | non-inverting | 20 um |
 
@@ -85,7 +85,7 @@ The figures of the receivers after extraction are listed in the next table. The 
 
 st_alsarawi rests its input pair on the inner rails vn and vp, which the diode-connected M5 and M6 hold about a threshold away from the supplies. This gives it the largest hysteresis of the three and also the widest spread of its thresholds over process, supply and temperature, so its sizing is set by the input levels at the extremes of the process corners rather than by the hysteresis. Its design is described in doc/design_review.rst under R13.
 
-st_steyaert is non-inverting, so its V_HL is the paper's V_LH and its V_LH the paper's V_HL. Its first inverter (M1 2.5 um, M2 8 um) sets V_HL, and the feedback NMOS M5 (1.2 um) pulls the inner node v1 down while Y is high and so lowers V_LH. `benches/review/run_case2.sh st_steyaert` at commit 2bfece0 runs all five process corners at 3.0 and 3.6 V from -40 to 150 C on the schematic and on the extracted netlist. Both give a worst V_HL of 1.859 V (sf, 3.6 V, 150 C), a worst V_LH of 0.905 V (fs, 3.0 V, -40 C) and a least hysteresis of 0.402 V (sf, 3.0 V, -40 C).
+st_steyaert is non-inverting, so its V_HL is the V_LH of the paper "Accurate Analysis and Design of Integrated Single Input Schmitt Trigger Circuits" (Section 2.2) and its V_LH the paper's V_HL. Its first inverter (M1 2.5 um, M2 8 um) sets V_HL, and the feedback NMOS M5 (1.2 um) pulls the inner node v1 down while Y is high and so lowers V_LH. `benches/review/run_case2.sh st_steyaert` at commit 2bfece0 runs all five process corners at 3.0 and 3.6 V from -40 to 150 C on the schematic and on the extracted netlist. Both give a worst V_HL of 1.859 V (sf, 3.6 V, 150 C), a worst V_LH of 0.905 V (fs, 3.0 V, -40 C) and a least hysteresis of 0.402 V (sf, 3.0 V, -40 C).
 
 The project adds its own hysteresis floor to each receiver, above the specification's 0.25 V, so that a weakened feedback path cannot pass. For st_conventional the floor is 0.45 V. `benches/review/run_case4.sh` at commit c4e065a, on the schematic at tt, 3.3 V and 27 C, gives 0.532 V for the cell as drawn, 0.312 V without the feedback NMOS M3, 0.415 V with M3 at half width, 0.186 V without the feedback PMOS M6 and 0.393 V with M6 at half width. Over all five process corners at 3.0 and 3.6 V the drawn cell keeps at least 0.479 V (doc/design_review.rst, case C2). For st_steyaert the floor is 0.37 V. `benches/review/run_case5.sh` at commit 2bfece0, on the schematic at tt, 3.3 V and 27 C, gives 0.460 V as drawn, 0.338 V with M5 at three quarters of its width, 0.220 V at half width and none without M5, against the least of 0.402 V over the process corners above. For st_alsarawi the floor is 0.55 V. `benches/review/run_case7.sh` at commit b2a6329, on the schematic at tt and 3.3 V, gives 0.780 V as drawn at 27 C and 0.701 V at 125 C. With vp shorted to iovdd it gives 0.594 and 0.532 V, and with vn shorted to iovss 0.157 and 0.137 V. Without M3 or M4 the cell has no hysteresis at all. Weakening or strengthening M5 or M6 fourfold moves the hysteresis by less than 0.1 V, so no such fault is caught by a floor. Over all process corners the drawn cell keeps at least 0.594 V (doc/design_review.rst, R13).
 
@@ -103,7 +103,7 @@ The figures that signoff only compares within a factor are checked against a sec
 
 out_core carries a receiver's 3.3 V output into the 1.2 V core. Its first stage is a thick-oxide inverter on iovdd that switches near half of iovdd (1.65 V at tt and 27 C on the schematic), where every receiver's output has already jumped. Two thick-oxide inverters on vdd follow, and only then the thin-oxide driver (sg13_lv_nmos 2/0.13 um, sg13_lv_pmos 4/0.13 um), whose gate node is tg. Y follows A. The core supply enters the cell on Metal4 from the template's vdd and vss rails.
 
-The 3.3 V edge of the first stage drives the NMOS gate of the second with a full swing but its PMOS gate with only 1.2 V, so the second stage's output falls fast, and the gate-drain overlap of the third stage kicks tg below ground when A falls. The second and third stages are therefore small (0.3 um NMOS, 1 and 0.6 um PMOS), and the thin driver's own gate loads tg. A sketch of the chain on its own (a deck not kept in the repository) at tt, -40 C and a 60 ps input edge gave 1.44 V across the thin PMOS with every stage at 1 to 2 um and 1.26 V with these sizes, while the delay grew from 0.6 to 1.1 ns.
+The 3.3 V edge of the first stage drives the NMOS gate of the second with a full swing but its PMOS gate with only 1.2 V, so the second stage's output falls fast, and the gate-drain overlap of the third stage kicks tg below ground when A falls. The second and third stages are therefore small (0.3 um NMOS, 1 and 0.6 um PMOS), and the thin driver's own gate loads tg. `benches/review/run_case9.sh` at commit 4462b53 runs the chain alone on the schematic at tt, -40 C and a 60 ps input edge into 5 fF. With a 1 um NMOS and a 2 um PMOS in every stage, the thin driver included, the largest voltage across a thin device is 1.435 V and the delay is 0.58 ns rising and 0.40 ns falling. With the drawn sizes the stress is 1.255 V and the delay grows to 0.79 ns rising and 1.11 ns falling.
 
 The spec bench, benches/out_core.sp, drives one copy of out_core with a full 0 to vio to 0 pulse at the fastest transition of its Liberty, and another from the output of an extracted st_conventional whose input ramps up and down in 100 ns. The post script takes the largest voltage between any two terminals of the thin NMOS and PMOS over each edge of each drive, and lv_stress is the largest of the four. Both copies of out_core drive 50 fF, the load of the locked swing row, and the swing is taken with the 10 uA load opposing each state. The figures after extraction are listed in the next table, from `signoff run signoff/out_core.toml --only spec -v` at commit 004b49e.
 
