@@ -40,17 +40,17 @@ The plan was reviewed before any cell was drawn, and each finding was given a fi
      - With A on the pad side, no wire can reach it past the rails (Metal3 to TopMetal1 from y = 7 to 178 um), and a receiver's Y cannot reach out_core's A.
      - high
      - A and Y are Metal2 pins at the top edge with a Metal3 stub, like padres and p2c.
-     - st_conventional's A and Y run on Metal2 to y = 180 um with Metal3 stubs. ``signoff run`` (check lef) passes, and tests/test_lef.py fails a pin that does not reach the top edge. The ring segment's LVS, which proves the wiring from padres to A and from Y to out_core, is not run yet.
+     - st_conventional, st_steyaert, st_alsarawi and out_core draw A and Y with the same signal-pin helper of layout/draw.py, a Metal2 wire to y = 180 um with a Metal3 stub, and the committed LEF of each cell holds both pins on Metal2 and Metal3 at the top edge. The LEF writer refuses a signal pin that does not reach the top edge. The check lef of ``signoff run --only lef`` passes on all four cells in both configurations (commit 89b804d). The ring segment's LVS, which proves the wiring from padres to A and from Y to out_core, is not run yet.
    * - R6
      - Writers that write straight into the committed folders make ``[[rebuilt]]`` compare a file with itself, and leave the locked Liberty paths under build/lib empty.
      - high
      - Every writer writes under build/. ``make views`` copies the views for a deliberate commit, and ``[[rebuilt]]`` pairs each committed folder with its build/ twin.
-     - The LEF writer writes build/lef and the characteriser writes build/lib/receivers/CORNER and build/verilog. ``make views`` copies all three, and four ``[[rebuilt]]`` entries pair lef/, lib/receivers/typ, lib/receivers/slow and verilog/ with their build/ twins. CI characterises afresh before ``signoff run``, whose checks rebuilt, liberty and arcs pass on st_conventional.
+     - The LEF writer writes build/lef and the characteriser writes build/lib/CONFIG/CORNER and build/verilog, for st_conventional, st_steyaert, st_alsarawi and out_core alike, and ``make views`` copies all three. In signoff/receivers.toml four ``[[rebuilt]]`` entries pair lef/, lib/receivers/typ, lib/receivers/slow and verilog/ with their build/ twins for the three receivers, and in signoff/out_core.toml four more pair out_core's LEF, lib/out_core/typ, lib/out_core/slow and its Verilog. CI characterises afresh before ``signoff run``. The checks rebuilt, liberty and arcs passed on st_conventional, and liberty and arcs on out_core at both CI corners (commit 8ea5132, R4). A result of the rebuilt check on st_steyaert, st_alsarawi and out_core is not recorded here.
    * - R7
      - The full library overruns CI on a 2-core machine (126 to 134 core-min) before signoff's second DRC and LVS pass. A fixed 1 ps step made one Liberty point take 14 s.
      - high
      - CI draws and extracts only and leaves DRC and LVS to signoff. Liberty is at most 7 by 7 with adaptive steps. The budget is a sum of measured unit costs with a one-third margin.
-     - .ci/run builds with ``--views-only``, so each layout is checked once, inside ``signoff run``. The characteriser uses ngspice's adaptive step (reltol 1e-4, trtol 1) on a grid of at most 7 by 7, and tests/test_characterise.py holds the grid to seven points an axis. doc/budget.rst holds the measured unit costs, 0.74 core-min for one cell at one corner against the 2 min target.
+     - .ci/run builds with ``--views-only``, so each layout is checked once, inside ``signoff run``. The characteriser uses ngspice's adaptive step (reltol 1e-4, trtol 1) on a grid of at most 7 by 7, and tests/test_characterise.py holds the grid to seven points an axis. The measured unit costs are kept in section 2 of the budget. The Liberty of one cell at one corner took 0.72 core-min for st_conventional, 0.60 for st_steyaert and 1.91 for st_alsarawi at commit b2a6329, and 0.99 for out_core at commit 8ea5132, against the 2 min target.
    * - R8
      - The sweep's alpha range asks for a 0.14 um PMOS, which pmosHV silently draws at 0.30 um, and an 0.18 um NMOS, which the models do not cover. The sweep ran no DRC.
      - medium
@@ -96,7 +96,7 @@ A second reading of the plan raised four cases, each checked with the shortest s
    * - C3
      - A 10 uA load drawn from Y in both states pulls a low output below ground, so the pull-down resistance adds to the swing instead of taking from it.
      - Holds. At ss, 3.0 V, 125 C st_conventional's swing is 0.9966 with the one-way load and 0.9892 with a load that opposes each state. A pull-down of 4.7 kohm (M1 and M2 narrowed to 1 um) reads 1.008 one way and 0.977 opposing, a pass that should be a miss.
-     - Covered for st_conventional. benches/st_conventional.sp draws 10 uA out of Y when Y is high and drives 10 uA into Y when Y is low, and the post script refuses a swing above 1.0 as an error of the bench (tests/test_benches.py, ``test_swing_just_above_one_fails`` and ``test_swing_with_an_output_below_ground_fails``). The swing agrees with a hand calculation from the on-resistance of single devices at 10 uA (tests/test_bench_agreement.py).
+     - Covered for st_conventional, st_steyaert, st_alsarawi and out_core. benches/receiver.inc, which the spec benches of the three receivers include, draws 10 uA out of Y when Y is high and drives 10 uA into Y when Y is low, with the direction chosen from the level of Y with A low, so the load opposes each state of the inverting and the non-inverting cells. benches/out_core.sp loads out_core's Y in the same way. The post script refuses a swing above 1.0 as an error of the bench for every cell (tests/test_benches.py, ``test_swing_just_above_one_fails`` and ``test_swing_with_an_output_below_ground_fails``). On st_conventional the swing agrees with a hand calculation from the on-resistance of single devices at 10 uA (tests/test_bench_agreement.py). The swing of each cell after extraction is listed in the README, sections 4 and 6.
    * - C4
      - lv_stress is taken at the fastest transition of out_core's Liberty, whose index starts at the fastest edge the stress row allows, so the limit sets its own stimulus, and a receiver with a faster output edge is not covered.
      - Not simulated, because out_core is not drawn.
@@ -105,9 +105,11 @@ A second reading of the plan raised four cases, each checked with the shortest s
 3. Al-Sarawi over the process corners (R13)
 ===========================================
 
-With the paper's α2 = 1.41 and α3 = 2, no α1 keeps V_HL at or below 2.0 V at sf, 3.6 V and -40 C while keeping V_LH at or above 0.8 V at fs, 3.0 V and 150 C. st_alsarawi was therefore sized with α2, α3 and the lengths free, against the worst V_HL and V_LH over all five process corners at 3.0 and 3.6 V from -40 to 150 C, with the swing at ss, 3.0 V and 150 C held at 0.983 or more. Screening runs on a transistor netlist of the cell (ad-hoc scripts, not kept in the repository) showed that large feedback devices narrow the spread only slowly, because M5 and M6 hold the inner rails about a threshold away from the supplies however wide they are. With every body on its rail, the best sizing found still missed one of the two levels by 10 mV or more, over widths of 1 to 20 um for M1 to M4 and 4 to 142 um for M5 and M6, and lengths of 0.45 to 2 um for M1 to M4 and 0.45 to 5 um for M5 and M6.
+With α2 = 1.41 and α3 = 2, the values of the paper "Accurate Analysis and Design of Integrated Single Input Schmitt Trigger Circuits" (Section 3.4), no α1 keeps V_HL at or below 2.0 V at sf, 3.6 V and -40 C while keeping V_LH at or above 0.8 V at fs, 3.0 V and 150 C. st_alsarawi was therefore sized with α2, α3 and the lengths free, against the worst V_HL and V_LH over all five process corners at 3.0 and 3.6 V from -40 to 150 C, with the swing at ss, 3.0 V and 150 C held at 0.983 or more. That sizing search was not kept.
 
-The window was closed by placing M2 and M4 in an n-well of their own, tied to vp. Their threshold then no longer rises with the drop across M6, and V_LH rises by about 60 mV at fs, 3.0 V, while V_HL, set with vp at the rail, does not move. The drawn sizes are M1 = M3 = 5/0.45 um, M2 = M4 = 2.5/0.45 um, M5 = M6 = 64/0.45 um in eight fingers. With KP_p/KP_n = 0.395 for sg13_hv devices at L = 0.45 um, tt and 27 C (``benches/review/run_case6.sh``), these give α1 = 0.444, α2 = 3.58 and α3 = 5.06. V_HO lies at 1.35 V at tt, 3.3 V and 27 C, below half of iovdd, because V_HL at 3.6 V is the binding edge.
+``benches/review/run_case11.sh`` at commit 4462b53 repeats the search on a coarse grid with every body on its rail, M1 = M3 and M2 = M4. The grid holds widths of 1, 2.5, 5, 10 and 20 um for M1 and M2, 4, 16, 64 and 142 um for M5 and for M6, and lengths of 0.45 and 2 um for M1 to M4 and of 0.45 and 5 um for M5 and M6. Its 1600 sizings are screened in 5 mV steps at the corners that set each level (V_HL at ss and sf, 3.6 V, V_LH at fs and ff, 3.0 V, both at -40 C) and for the swing at ss, 3.0 V and 150 C, and the best five run again at every corner in 1 mV steps. The run took 19.7 core-min. The swing rules out 1181 of the sizings, and 5 have no crossing. Two sizings meet both levels at every corner, both with M1 to M4 at 2.5/0.45 um and M6 at 142/0.45 um, and M5 at 64 or 142 um. Their worst V_LH is 0.808 V, 8 mV inside the 0.8 V level, and their worst V_HL 1.982 and 1.955 V. Their least hysteresis is 0.589 and 0.548 V, and their swing at ss, 3.0 V and 150 C is 0.985. The earlier search, over the same ranges, had reported no sizing that met both levels with every body on its rail, and this run does not reproduce that. Among the best five, widening M5 from 64 to 142 um lowers the worst V_HL by 26 to 27 mV, and widening M6 in the same way raises the worst V_LH by 15 to 16 mV.
+
+st_alsarawi places M2 and M4 in an n-well of their own, tied to vp, so that their threshold no longer rises with the drop across M6. With the drawn sizes and M2 and M4 on iovdd, ``run_case11.sh`` gives a worst V_LH of 0.772 V and a worst V_HL of 1.938 V. With the well the worst V_LH is 0.836 V and the worst V_HL 1.940 V (table below), so the well raises V_LH by 64 mV and leaves V_HL, which is set with vp at the rail, within 2 mV. The drawn sizes are M1 = M3 = 5/0.45 um, M2 = M4 = 2.5/0.45 um, M5 = M6 = 64/0.45 um in eight fingers. With KP_p/KP_n = 0.395 for sg13_hv devices at L = 0.45 um, tt and 27 C (``benches/review/run_case6.sh``), these give α1 = 0.444, α2 = 3.58 and α3 = 5.06. V_HO lies at 1.35 V at tt, 3.3 V and 27 C, below half of iovdd, because V_HL at 3.6 V is the binding edge.
 
 The corner run is ``benches/review/run_case2.sh st_alsarawi``, which runs every process corner at 3.0 and 3.6 V and at -40, 27, 125 and 150 C, on the schematic and on the netlist of ``signoff extract``. At commit b2a6329 both netlists gave the same figures to 0.1 mV. The worst of each supply and process corner is listed in the next table. Every worst V_HL and V_LH lies at -40 C and every least hysteresis at 150 C.
 
@@ -171,7 +173,7 @@ The corner run is ``benches/review/run_case2.sh st_alsarawi``, which runs every 
      - 1.014
      - 0.672
 
-The worst V_HL is 1.940 V at ss, 3.6 V and -40 C, 60 mV inside the 2.0 V level, and the worst V_LH is 0.836 V at fs, 3.0 V and -40 C, 36 mV inside the 0.8 V level. The two points named in the plan are not the worst ones for this sizing: V_HL at sf, 3.6 V and -40 C is 1.929 V, and V_LH at fs, 3.0 V and 150 C is 0.875 V. The swing at ss, 3.0 V and 150 C was 0.986 in the screening runs, and the swing over all corners is left to ``make corners``, which is not written yet.
+The worst V_HL is 1.940 V at ss, 3.6 V and -40 C, 60 mV inside the 2.0 V level, and the worst V_LH is 0.836 V at fs, 3.0 V and -40 C, 36 mV inside the 0.8 V level. The two points named in the plan are not the worst ones for this sizing: V_HL at sf, 3.6 V and -40 C is 1.929 V, and V_LH at fs, 3.0 V and 150 C is 0.875 V. ``benches/review/run_case10.sh`` at commit 4462b53 gives a swing of 0.9864 at ss, 3.0 V and 150 C, with 100 fF and 10 uA opposing each state as in the spec bench, on the schematic and on the extracted netlist alike. The swing over all corners is left to ``make corners``, which is not written yet.
 
 The inner node vn rests on the subthreshold current of M5 while Y is high, so a threshold might depend on how long A dwells at a rail. ``benches/review/run_case8.sh`` holds A at each rail for 1 us to 10 ms before each 100 us edge, at tt and 3.3 V, at -40, 27 and 125 C, on the schematic and the extracted netlist. At commit b2a6329 no threshold moved by more than 4 mV with the dwell, which is the scatter of the transient itself, and the ramp gap of the spec bench stays at 3.6 mV or less. M3 ties vcn to vn while Y is high, so at the switching point vn is set by the current of M1 through M5 in strong inversion, not by its resting level.
 
