@@ -22,6 +22,23 @@ if [ "$(grep -c '^XMM[1-6] .* w={w[1256]} l={l' "$screen")" != 6 ] ||
     exit 1
 fi
 
+# at most two runs at once
+pids=()
+throttle() {
+    pids+=($!)
+    if [ ${#pids[@]} -eq 2 ]; then
+        wait "${pids[0]}"
+        wait "${pids[1]}"
+        pids=()
+    fi
+}
+drain() {
+    for pid in "${pids[@]}"; do
+        wait "$pid"
+    done
+    pids=()
+}
+
 # one screening run: corner, measure
 screen_run() {
     local deck=$work/screen_$1_$2.sp
@@ -35,20 +52,11 @@ screen_run() {
     fi
 }
 
-# two runs at a time
-pids=()
 for run in "ss vhl" "sf vhl" "fs vlh" "ff vlh" "ss swing"; do
     screen_run $run &
-    pids+=($!)
-    if [ ${#pids[@]} -eq 2 ]; then
-        wait "${pids[0]}"
-        wait "${pids[1]}"
-        pids=()
-    fi
+    throttle
 done
-for pid in "${pids[@]}"; do
-    wait "$pid"
-done
+drain
 
 # miss of each sizing against 2.0 V and 0.8 V, swing at 0.983 or more
 cat "$work"/screen_*.txt | awk '
@@ -80,7 +88,6 @@ head -5 "$work/ranked.txt" | awk '{ printf "%6s %6s %6s %6s %6s %6s %8s %8s %8s 
 # the five best and the drawn sizes at every corner, in 1 mV steps
 { head -5 "$work/ranked.txt" | cut -d' ' -f1-6; echo "5u 2.5u 64u 64u 0.45u 0.45u"; } > "$work/full.txt"
 index=0
-pids=()
 while read -r w1 w2 w5 w6 lin lfb; do
     index=$((index + 1))
     printf '.param w1=%s w2=%s w5=%s w6=%s lin=%s lfb=%s\n' "$w1" "$w2" "$w5" "$w6" "$lin" "$lfb" > "$work/full$index.spice"
@@ -90,17 +97,10 @@ while read -r w1 w2 w5 w6 lin lfb; do
         sed -e "s/mos_tt/mos_$corner/" -e "s/st_conventional/st_alsarawi/g" \
             -e "s|^.include st_alsarawi_sch.spice|.include full$index.spice|" "$here/case2_supply_corners.sp" > "$deck"
         (cd "$work" && ngspice -b "$deck" > "${deck%.sp}.log" 2>&1) &
-        pids+=($!)
-        if [ ${#pids[@]} -eq 2 ]; then
-            wait "${pids[0]}"
-            wait "${pids[1]}"
-            pids=()
-        fi
+        throttle
     done
 done < "$work/full.txt"
-for pid in "${pids[@]}"; do
-    wait "$pid"
-done
+drain
 
 echo
 echo "the same at every corner, 3.0 and 3.6 V, -40 to 150 C, in 1 mV steps (the last row has the drawn sizes)"

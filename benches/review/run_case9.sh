@@ -20,7 +20,6 @@ fi
 printf '%-8s %10s %10s %10s %10s\n' sizes "NMOS (V)" "PMOS (V)" "rise (ns)" "fall (ns)"
 for variant in drawn wide; do
     cp "$work/$variant.spice" "$work/out_core_sch.spice"
-    grep '^XMM' "$work/$variant.spice" > "$work/$variant.sizes"
     (cd "$work" && ngspice -b "$here/case9_out_core_chain.sp" > "$variant.log" 2>&1)
     awk -v name="$variant" '/^[a-z_]+ = / { v[$1] = $3 }
         END {
