@@ -22,7 +22,7 @@ def template():
     return layout_template().load()
 
 
-def build_cell(path, template, drop_label=None, drop_rail=None):
+def build_cell(path, template, drop_label=None, drop_rail=None, short_pin=None):
     layers = layout_template().LAYERS
     layout = db.Layout()
     layout.dbu = 0.001
@@ -45,12 +45,13 @@ def build_cell(path, template, drop_label=None, drop_rail=None):
 
     # Signal wires with their stubs
     for name, x in WIRES.items():
-        box("Metal2", x - 0.15, 150, x + 0.15, template.height)
-        box("Metal2.pin", x - 0.15, 150, x + 0.15, template.height)
-        box("Metal3", x - 0.25, template.height - 0.3, x + 0.25, template.height)
-        box("Metal3.pin", x - 0.25, template.height - 0.3, x + 0.25, template.height)
+        top = template.height - (0.005 if name == short_pin else 0)
+        box("Metal2", x - 0.15, 150, x + 0.15, top)
+        box("Metal2.pin", x - 0.15, 150, x + 0.15, top)
+        box("Metal3", x - 0.25, top - 0.3, x + 0.25, top)
+        box("Metal3.pin", x - 0.25, top - 0.3, x + 0.25, top)
         label("Metal2.text", name, x, 170)
-        label("Metal3.text", name, x, template.height - 0.15)
+        label("Metal3.text", name, x, top - 0.15)
 
     # Internal wiring
     box("Metal1", 2, 140, 18, 141)
@@ -164,6 +165,14 @@ def test_all_metal_under_pin_or_obs(lef_text, tmp_path, template):
 def test_missing_label_fails(tmp_path, template):
     gds = build_cell(tmp_path / "cell.gds", template, drop_label="Y")
     with pytest.raises(LefError, match=f"{CELL}: pin Y is not labelled"):
+        write_lef(gds, CELL, template, tmp_path / "cell.lef")
+    assert not (tmp_path / "cell.lef").exists()
+
+
+@pytest.mark.parametrize("name", list(WIRES))
+def test_pin_short_of_the_top_edge_fails(tmp_path, template, name):
+    gds = build_cell(tmp_path / "cell.gds", template, short_pin=name)
+    with pytest.raises(LefError, match=f"{CELL}: pin {name} does not reach the top edge"):
         write_lef(gds, CELL, template, tmp_path / "cell.lef")
     assert not (tmp_path / "cell.lef").exists()
 
