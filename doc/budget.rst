@@ -102,6 +102,27 @@ With out_core and its own sign-off added, the whole of ``.ci/run`` on a clean cl
    * - signoff run signoff/out_core.toml, with six bench runs
      - 16 s
 
+The main job of the README, ``make``, runs the same flow as ``.ci/run`` without the tests. On a clean clone at commit 931fffa, ``taskset -c 0,1 make`` with an empty HOME took 363 s and 11.2 core-min on two cores. Its steps are listed in the next table, from the times that each command printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15
+
+   * - Step
+     - Wall (2 cores)
+   * - build of four cells, two side by side
+     - 20 s
+   * - Liberty of three receivers at both corners
+     - 156 s
+   * - 18 edge runs
+     - 7 s
+   * - Liberty of out_core at both corners
+     - 46 s
+   * - set-up, ``signoff extract`` and both sign-off runs, with 24 bench runs and three fault copies
+     - 134 s
+
+The faults check of that run took 19 s of wall time on two cores for its three faults, two of which redraw st_steyaert and simulate it again, so a redrawing fault costs at most 0.32 core-min.
+
 3. Projection for the first release
 ===================================
 
@@ -140,9 +161,9 @@ The next table projects the first release from the counts of the plan. Items tha
      - 0.08 min (measured)
      - 1.3
    * - Fault copies that redraw and simulate
-     - 2
-     - 3 min (target)
-     - 6.0
+     - 3
+     - 0.32 min (measured bound)
+     - 1.0
    * - Fault copy that runs a unit test
      - 1
      - 0.06 min (measured)
@@ -158,6 +179,6 @@ The next table projects the first release from the counts of the plan. Items tha
    * - Total
      -
      -
-     - 38.7
+     - 33.7
 
-With the margin of one third the total is 52 core-min, or 26 min on two cores, against the 60 minute limit. The fault copy of st_steyaert runs inside every CI run already, but its cost was not separated from the rest of ``signoff run``, so both redrawing faults keep their target. The ring segment is costed at one cell's sign-off, which its size will exceed, so it is measured when it is assembled.
+With the margin of one third the total is 45 core-min, or 23 min on two cores, against the 60 minute limit. The redrawing faults are costed at the bound of section 2, because signoff does not report the time of each fault copy. The ring segment is costed at one cell's sign-off, which its size will exceed, so it is measured when it is assembled.

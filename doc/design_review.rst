@@ -40,12 +40,12 @@ The plan was reviewed before any cell was drawn, and each finding was given a fi
      - With A on the pad side, no wire can reach it past the rails (Metal3 to TopMetal1 from y = 7 to 178 um), and a receiver's Y cannot reach out_core's A.
      - high
      - A and Y are Metal2 pins at the top edge with a Metal3 stub, like padres and p2c.
-     - st_conventional, st_steyaert, st_alsarawi and out_core draw A and Y with the same signal-pin helper of layout/draw.py, a Metal2 wire to y = 180 um with a Metal3 stub, and the committed LEF of each cell holds both pins on Metal2 and Metal3 at the top edge. The LEF writer refuses a signal pin that does not reach the top edge. The check lef of ``signoff run --only lef`` passes on all four cells in both configurations (commit 89b804d). The ring segment's LVS, which proves the wiring from padres to A and from Y to out_core, is not run yet.
+     - st_conventional, st_steyaert, st_alsarawi and out_core draw A and Y with the same signal-pin helper of layout/draw.py, a Metal2 wire to y = 180 um with a Metal3 stub, and the committed LEF of each cell holds both pins on Metal2 and Metal3 at the top edge. The LEF writer refuses a signal pin that ends 5 nm short of the top edge (tests/test_lef.py, ``test_pin_short_of_the_top_edge_fails``). The check lef passed on all four cells in both configurations in the sign-off runs of ``make`` on a clean clone at commit 931fffa. The ring segment's LVS, which proves the wiring from padres to A and from Y to out_core, is not run yet.
    * - R6
      - Writers that write straight into the committed folders make ``[[rebuilt]]`` compare a file with itself, and leave the locked Liberty paths under build/lib empty.
      - high
      - Every writer writes under build/. ``make views`` copies the views for a deliberate commit, and ``[[rebuilt]]`` pairs each committed folder with its build/ twin.
-     - The LEF writer writes build/lef and the characteriser writes build/lib/CONFIG/CORNER and build/verilog, for st_conventional, st_steyaert, st_alsarawi and out_core alike, and ``make views`` copies all three. In signoff/receivers.toml four ``[[rebuilt]]`` entries pair lef/, lib/receivers/typ, lib/receivers/slow and verilog/ with their build/ twins for the three receivers, and in signoff/out_core.toml four more pair out_core's LEF, lib/out_core/typ, lib/out_core/slow and its Verilog. CI characterises afresh before ``signoff run``. The checks rebuilt, liberty and arcs passed on st_conventional, and liberty and arcs on out_core at both CI corners (commit 8ea5132, R4). A result of the rebuilt check on st_steyaert, st_alsarawi and out_core is not recorded here.
+     - The LEF writer writes build/lef and the characteriser writes build/lib/CONFIG/CORNER and build/verilog, for st_conventional, st_steyaert, st_alsarawi and out_core alike, and ``make views`` replaces the committed folders only once all three twins are complete (tests/test_views.py). In signoff/receivers.toml four ``[[rebuilt]]`` entries pair lef/, lib/receivers/typ, lib/receivers/slow and verilog/ with their build/ twins for the three receivers, and in signoff/out_core.toml four more pair out_core's LEF, lib/out_core/typ, lib/out_core/slow and its Verilog. CI characterises afresh before ``signoff run``. In the sign-off runs of ``make`` on a clean clone at commit 931fffa, the checks rebuilt, liberty and arcs passed in both configurations, for the three receivers and for out_core at both CI corners.
    * - R7
      - The full library overruns CI on a 2-core machine (126 to 134 core-min) before signoff's second DRC and LVS pass. A fixed 1 ps step made one Liberty point take 14 s.
      - high
@@ -105,7 +105,7 @@ A second reading of the plan raised four cases, each checked with the shortest s
 3. Al-Sarawi over the process corners (R13)
 ===========================================
 
-With α2 = 1.41 and α3 = 2, the values of the paper "Accurate Analysis and Design of Integrated Single Input Schmitt Trigger Circuits" (Section 3.4), no α1 keeps V_HL at or below 2.0 V at sf, 3.6 V and -40 C while keeping V_LH at or above 0.8 V at fs, 3.0 V and 150 C. st_alsarawi was therefore sized with α2, α3 and the lengths free, against the worst V_HL and V_LH over all five process corners at 3.0 and 3.6 V from -40 to 150 C, with the swing at ss, 3.0 V and 150 C held at 0.983 or more. That sizing search was not kept.
+The plan's review found (R13) that with α2 = 1.41 and α3 = 2, the values of the paper "Accurate Analysis and Design of Integrated Single Input Schmitt Trigger Circuits" (Section 3.4), no α1 keeps V_HL at or below 2.0 V at sf, 3.6 V and -40 C while keeping V_LH at or above 0.8 V at fs, 3.0 V and 150 C. Its runs are not in this repository. st_alsarawi was therefore sized with α2, α3 and the lengths free, against the worst V_HL and V_LH over all five process corners at 3.0 and 3.6 V from -40 to 150 C, with the swing at ss, 3.0 V and 150 C held at 0.983 or more. That sizing search was not kept.
 
 ``benches/review/run_case11.sh`` at commit 4462b53 repeats the search on a coarse grid with every body on its rail, M1 = M3 and M2 = M4. The grid holds widths of 1, 2.5, 5, 10 and 20 um for M1 and M2, 4, 16, 64 and 142 um for M5 and for M6, and lengths of 0.45 and 2 um for M1 to M4 and of 0.45 and 5 um for M5 and M6. Its 1600 sizings are screened in 5 mV steps at the corners that set each level (V_HL at ss and sf, 3.6 V, V_LH at fs and ff, 3.0 V, both at -40 C) and for the swing at ss, 3.0 V and 150 C, and the best five run again at every corner in 1 mV steps. The run took 19.7 core-min. The swing rules out 1181 of the sizings, and 5 have no crossing. Two sizings meet both levels at every corner, both with M1 to M4 at 2.5/0.45 um and M6 at 142/0.45 um, and M5 at 64 or 142 um. Their worst V_LH is 0.808 V, 8 mV inside the 0.8 V level, and their worst V_HL 1.982 and 1.955 V. Their least hysteresis is 0.589 and 0.548 V, and their swing at ss, 3.0 V and 150 C is 0.985. The earlier search, over the same ranges, had reported no sizing that met both levels with every body on its rail, and this run does not reproduce that. Among the best five, widening M5 from 64 to 142 um lowers the worst V_HL by 26 to 27 mV, and widening M6 in the same way raises the worst V_LH by 15 to 16 mV.
 

@@ -4,31 +4,47 @@ lumen-hyst is a library of single-input Schmitt-trigger receivers for the IHP SG
 
 ## 1. Set-up and use
 
-The machine must carry the ihp-sg13g2 kit under `PDK_ROOT` and the tools xschem, KLayout, Magic, Netgen, ngspice and `signoff`. The two commands below install the rest (Debian packages and the Python package) on first use.
+The machine must carry the ihp-sg13g2 kit under `PDK_ROOT` and the tools xschem, KLayout, Magic, Netgen, ngspice and `signoff`. On first use, each make target runs `make setup`, which installs any missing Debian packages and installs the package with its test runner into a virtual environment inside the clone (.venv). The Makefile and `.ci/run` use that environment only, so two clones never share an entry point and the system interpreter is left as it was. The two commands below do all the set-up on a fresh machine.
 
 | Command | Result |
 |---|---|
-| `make` | builds every cell drawn so far (layout, kit DRC and LVS, extraction, LEF), characterises it and runs its sign-off |
+| `make` | the CI flow: every cell drawn, extracted and given its LEF, characterised, then `signoff run` of every configuration, ending with the pending list and the verdict lines |
 | `make test` | runs the tests |
+
+`make` checks each layout once, inside `signoff run`, as CI does. Its last lines are the verdict lines of signoff/receivers.toml and signoff/out_core.toml, printed after the rows of signoff/pending, and it exits non-zero when either verdict is SIGNOFF FAIL or a run ends without a verdict. Its time on a clean clone with two cores is given in the next paragraph.
+
+On a clean clone at commit 931fffa, `taskset -c 0,1 make` with an empty HOME took 6 min 3 s of wall time and 11.2 core-min of CPU time, as `/usr/bin/time` reported it. Of the wall time, the build took 20 s, the receivers' Liberty 156 s, the edge runs 7 s and out_core's Liberty 46 s, and set-up, `signoff extract` and the two sign-off runs took the remaining 134 s.
 
 Other targets are listed in the next table.
 
 | Target | Result |
 |---|---|
+| `make setup` | the virtual environment .venv with the package and its test runner |
 | `make netlist` | CDL of every schematic in build/cdl/ |
 | `make cells` | the interactive build of every cell, with the kit's DRC and LVS |
 | `make ci-cells` | layout, extraction and LEF only, as in CI, where DRC and LVS run once inside `signoff run` |
 | `make characterise` | `signoff extract` of both configurations, Liberty of the receivers, the fastest receiver edges into out_core, then Liberty of out_core, all at both CI corners in build/lib/, and Verilog in build/verilog/ |
-| `make views` | copies build/lef, build/lib and build/verilog into lef/, lib/ and verilog/ for a deliberate commit |
-| `make signoff` | `signoff run` of signoff/receivers.toml and signoff/out_core.toml, then the pending list |
+| `make views` | replaces lef/, lib/ and verilog/ by their twins in build/ for a deliberate commit, once every twin is complete |
+| `make signoff` | `signoff run` of signoff/receivers.toml and signoff/out_core.toml, the pending list, then the verdict lines |
 
-The same steps are available as `lumen-hyst netlist`, `lumen-hyst build CELL [--views-only | --gds-only]`, `lumen-hyst characterise [--config FILE]` and `lumen-hyst edges`. Every output goes under build/, which is never committed.
+The same steps are available as `lumen-hyst netlist`, `lumen-hyst build CELL [--views-only | --gds-only]`, `lumen-hyst characterise [--config FILE]`, `lumen-hyst edges` and `lumen-hyst views`. Every output goes under build/, which is never committed.
+
+One job count serves every parallel step. `make JOBS=N` passes `--jobs N` to build, characterise and edges, and JOBS and `--jobs` default to the cores that the process may use (`nproc`, which follows `taskset`). A count of 0, a negative count or a non-number is refused. build runs up to N cells side by side and gives the kit's DRC of each its share of N as the thread count (`--mp`). characterise and edges run N ngspice processes, each in a run folder of its own with one thread.
+
+The long commands print a line as each step ends, flushed at once so that `make | cat` shows it then. The line gives the command, the elapsed time, the cell (and corner), the step and its status. Each command closes with a table of cell by step with the last status of each, and build, characterise and edges exit non-zero when a step fails.
 
 ## 2. Sign-off
 
-The project needs the `signoff` command, which is installed with the machine and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason, and the library is not released while that list holds a row.
+The project needs the `signoff` command, which is installed with the machine and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. The library is signed off in two configurations, because a Liberty library holds one supply voltage. signoff/receivers.toml holds the receivers, with iovdd as the corner's supply, and signoff/out_core.toml holds out_core, with vdd as the corner's supply and vio for its 3.3 V input. Each includes its locked limits (signoff/receivers.limits.toml, signoff/out_core.limits.toml). The locked files are copies of the project's specification and are never edited here. `.ci/run` runs both configurations whole and fails when either fails.
 
-The library is signed off in two configurations, because a Liberty library holds one supply voltage. signoff/receivers.toml holds the receivers, with iovdd as the corner's supply, and signoff/out_core.toml holds out_core, with vdd as the corner's supply and vio for its 3.3 V input. Each includes its locked limits (signoff/receivers.limits.toml, signoff/out_core.limits.toml). The locked files are copies of the project's specification and are never edited here. `.ci/run` runs both configurations whole and fails when either fails.
+The verdict lines mean the following for the library.
+
+| Verdict | Meaning |
+|---|---|
+| SIGNOFF PASS | Every check of the configuration passed. Only this signs the library off, and a release needs it for both configurations. |
+| SIGNOFF OPEN | Some items failed, and each of them stands in signoff/pending with its reason. The exit status is 0, but the library is not signed off and is not released while the list holds a row. |
+| SIGNOFF PARTIAL | The run left checks out (`--only`), so it says nothing of the checks not run. It is never a sign-off. |
+| SIGNOFF FAIL | An item failed that is not on the pending list, or a check could not run. `make` and `.ci/run` fail. SIGNOFF ERROR is the same for a configuration that cannot be read. |
 
 ## 3. Cells
 
@@ -44,6 +60,15 @@ The cells drawn so far are listed in the next table.
 Every cell is 180 um tall on sg13g2_ioSite and one receiver width wide, so that any receiver can replace another in the ring. The supply rails of sg13g2_Filler200 cross the whole cell on Metal3 to TopMetal2, and the kit's guard bands are continued at both sides and tied to their rails. A and Y are Metal2 pins that run to the top edge with a Metal3 stub, as p2c and padres of the kit's pad cells do.
 
 The kit's pad cells tap the one p-substrate from both iovss and vss, so the two grounds are a single net wherever both bands are drawn. The schematics join them as the kit's own netlists do, through ptap1 devices to the substrate net sub!.
+
+A new receiver is listed once, in the cell list of signoff/receivers.toml, which the Makefile, the build, the characteriser and the edge runs all read. It adds the files in the next table.
+
+| File | Contents |
+|---|---|
+| schem/CELL.sch | the schematic, whose K block states the cell's function (`function="!A"` when inverting, `function="A"` when not) |
+| layout/CELL.py | the layout generator on layout/template.py and layout/draw.py |
+| benches/CELL.sp | the spec bench, which includes benches/receiver.inc |
+| signoff/receivers.toml | the name in the [library] cell list, a [[cell]] entry with its ports, a [[bench]] entry and its hysteresis floor |
 
 ## 4. Spec benches
 
@@ -93,7 +118,7 @@ The figures that signoff takes from the post script are checked against a second
 
 ## 5. Liberty and Verilog
 
-`lumen-hyst characterise [--config FILE]` reads the corners, cells, port biases and input levels of a configuration (signoff/receivers.toml unless given) and runs ngspice on the netlists that `signoff extract` writes in build/extracted, with the kit's models at each corner's process, temperature and supplies. The port biases of the configuration serve both this command and signoff's own logic and arcs runs, so that the vdd rail sits at vcore in both. The runs are spread over one worker for each core, each with a run folder of its own and one ngspice thread. One library a corner is written to build/lib/CONFIG/CORNER/, and one Verilog model a cell to build/verilog/. For out_core the same entries drive A between 0 and vio and hold iovdd at vio, so its Liberty, Verilog and signoff's re-simulation all see a 3.3 V input on a 1.2 V library.
+`lumen-hyst characterise [--config FILE]` reads the corners, cells, port biases and input levels of a configuration (signoff/receivers.toml unless given) and runs ngspice on the netlists that `signoff extract` writes in build/extracted, with the kit's models at each corner's process, temperature and supplies. The port biases of the configuration serve both this command and signoff's own logic and arcs runs, so that the vdd rail sits at vcore in both. The runs are spread over the job count of section 1, each worker with a run folder of its own and one ngspice thread. One library a corner is written to build/lib/CONFIG/CORNER/, and one Verilog model a cell to build/verilog/. A library is named as the kit names its sg13g2_io libraries, by corner, core supply, IO supply and temperature (lumen_hyst_receivers_slow_1p08V_3p0V_125C). Every receiver carries the cell_footprint "receiver", so that a timing tool can swap one for another where the ring allows, and out_core carries a footprint of its own. For out_core the same entries drive A between 0 and vio and hold iovdd at vio, so its Liberty, Verilog and signoff's re-simulation all see a 3.3 V input on a 1.2 V library.
 
 The input is a straight ramp whose 10 to 90 % time is the table's transition, and every run drives A up and down once, so each point gives both edges. Delays run from 50 % of A to 50 % of Y and transitions from 10 to 90 % of Y. A Schmitt trigger switches at its threshold rather than at 50 % of the input, so a slow falling input gives a long delay and a threshold below the midpoint can give a slightly negative one. The grid starts with five transitions from 0.1 ns (for out_core, from the fastest receiver edge of section 6) to 100 ns and five loads from 5 to 500 fF, evenly spaced in log, and gains a point on each side of the sharpest bend along each axis where the delay or transition tables depart from a straight line by more than 2 %, to at most 7 by 7. Pin capacitance is the charge drawn from the input source over one edge divided by the swing, averaged over the grid. Internal energy is the energy from each supply over each edge, less its leakage and, on a rising output, the C V^2 that charges the load from the output's supply, and each supply above ground has an internal power group of its own. The Verilog models take their specify delays from the typical Liberty at the grid point nearest 1 ns and 100 fF.
 
@@ -105,7 +130,7 @@ out_core carries a receiver's 3.3 V output into the 1.2 V core. Its first stage 
 
 The 3.3 V edge of the first stage drives the NMOS gate of the second with a full swing but its PMOS gate with only 1.2 V, so the second stage's output falls fast, and the gate-drain overlap of the third stage kicks tg below ground when A falls. The second and third stages are therefore small (0.3 um NMOS, 1 and 0.6 um PMOS), and the thin driver's own gate loads tg. `benches/review/run_case9.sh` at commit 4462b53 runs the chain alone on the schematic at tt, -40 C and a 60 ps input edge into 5 fF. With a 1 um NMOS and a 2 um PMOS in every stage, the thin driver included, the largest voltage across a thin device is 1.435 V and the delay is 0.58 ns rising and 0.40 ns falling. With the drawn sizes the stress is 1.255 V and the delay grows to 0.79 ns rising and 1.11 ns falling.
 
-The spec bench, benches/out_core.sp, drives one copy of out_core with a full 0 to vio to 0 pulse at the fastest transition of its Liberty, and another from the output of an extracted st_conventional whose input ramps up and down in 100 ns. The post script takes the largest voltage between any two terminals of the thin NMOS and PMOS over each edge of each drive, and lv_stress is the largest of the four. Both copies of out_core drive 50 fF, the load of the locked swing row, and the swing is taken with the 10 uA load opposing each state. The figures after extraction are listed in the next table, from `signoff run signoff/out_core.toml --only spec -v` at commit 004b49e.
+The spec bench, benches/out_core.sp, drives one copy of out_core with a full 0 to vio to 0 pulse at the fastest transition of its Liberty, and another from the output of an extracted st_conventional whose input ramps up and down in 100 ns. The post script takes the largest voltage between any two terminals of the thin NMOS and PMOS over each edge of each drive, and lv_stress is the largest of the four. Both copies of out_core drive 50 fF, the load of the locked swing row, and the swing is taken with the 10 uA load opposing each state. The figures after extraction are listed in the next table, from the sign-off run of `make` on a clean clone at commit 931fffa (build/signoff/out_core/spec).
 
 The stress of the receiver drive is named by the edge of the receiver's own input, so that with the inverting st_conventional its rising input makes out_core's A fall. lv_stress is met with 58 mV to spare at the typical corner, whose 1.2 V supply leaves the least room. The swing holds the locked 0.98 at every point.
 
@@ -145,7 +170,7 @@ The fastest output edge of every drawn receiver, extracted and loaded by an extr
 
 The fastest is st_steyaert's rising output at the typical corner and -40 C, so out_core's transition index starts at 88.4 ps.
 
-tests/test_out_core_agreement.py runs the spec bench and the characteriser's deck on the schematics at tt, -40 C and a 60 ps edge and compares them with ngspice's own measure in a deck of different timing. The stress of each edge agrees within 4 mV, well inside the 10 mV between the two edges, and each peak lies just after its own edge. The rising and falling delays agree within 2 %, against a difference of 0.3 ns between them. The same test shows that the receiver drive kicks tg past a rail on each ramp of the receiver's input. tests/test_stress.py shows with two synthetic drives, one kicked harder on each edge, that a reading taken on the rising edge alone misses the falling peak.
+tests/test_out_core_agreement.py runs the spec bench and the characteriser's deck on the schematics at tt, -40 C and a 60 ps edge and compares them with ngspice's own measure in a deck of different timing. The stress of each edge must agree within 4 mV and each delay within 2 %, and each peak must lie just after its own edge. The test also requires the two edges to differ by more than twice that tolerance in stress and in delay, so that a figure taken on the wrong edge cannot pass. The same test shows that the receiver drive kicks tg past a rail on each ramp of the receiver's input. tests/test_stress.py shows with two synthetic drives, one kicked harder on each edge, that a reading taken on the rising edge alone misses the falling peak.
 
 ## 7. Checks left to other levels
 
