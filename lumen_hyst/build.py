@@ -163,7 +163,7 @@ def reported(cell, step, progress, function, *args):
     """One step of one cell, with a progress line when it ends."""
     try:
         result = function(*args)
-    except BuildError:
+    except Exception:
         progress(cell, step, "failed")
         raise
     progress(cell, step)
