@@ -107,7 +107,7 @@ A second reading of the plan raised four cases, each checked with the shortest s
 
 The plan's review found (R13) that with α2 = 1.41 and α3 = 2, the values of the paper "Accurate Analysis and Design of Integrated Single Input Schmitt Trigger Circuits" (Section 3.4), no α1 keeps V_HL at or below 2.0 V at sf, 3.6 V and -40 C while keeping V_LH at or above 0.8 V at fs, 3.0 V and 150 C. Its runs are not in this repository. st_alsarawi was therefore sized with α2, α3 and the lengths free, against the worst V_HL and V_LH over all five process corners at 3.0 and 3.6 V from -40 to 150 C, with the swing at ss, 3.0 V and 150 C held at 0.983 or more. That sizing search was not kept.
 
-``benches/review/run_case11.sh`` at commit 4462b53 repeats the search on a coarse grid with every body on its rail, M1 = M3 and M2 = M4. The grid holds widths of 1, 2.5, 5, 10 and 20 um for M1 and M2, 4, 16, 64 and 142 um for M5 and for M6, and lengths of 0.45 and 2 um for M1 to M4 and of 0.45 and 5 um for M5 and M6. Its 1600 sizings are screened in 5 mV steps at the corners that set each level (V_HL at ss and sf, 3.6 V, V_LH at fs and ff, 3.0 V, both at -40 C) and for the swing at ss, 3.0 V and 150 C, and the best five run again at every corner in 1 mV steps. The run took 19.7 core-min. The swing rules out 1181 of the sizings, and 5 have no crossing. Two sizings meet both levels at every corner, both with M1 to M4 at 2.5/0.45 um and M6 at 142/0.45 um, and M5 at 64 or 142 um. Their worst V_LH is 0.808 V, 8 mV inside the 0.8 V level, and their worst V_HL 1.982 and 1.955 V. Their least hysteresis is 0.589 and 0.548 V, and their swing at ss, 3.0 V and 150 C is 0.985. The earlier search, over the same ranges, had reported no sizing that met both levels with every body on its rail, and this run does not reproduce that. Among the best five, widening M5 from 64 to 142 um lowers the worst V_HL by 26 to 27 mV, and widening M6 in the same way raises the worst V_LH by 15 to 16 mV.
+``benches/review/run_case11.sh`` at commit bd3a671 repeats the search on a coarse grid with every body on its rail, M1 = M3 and M2 = M4. The grid holds widths of 1, 2.5, 5, 10 and 20 um for M1 and M2, 4, 16, 64 and 142 um for M5 and for M6, and lengths of 0.45 and 2 um for M1 to M4 and of 0.45 and 5 um for M5 and M6. Its 1600 sizings are screened in 5 mV steps at the corners that set each level (V_HL at ss and sf, 3.6 V, V_LH at fs and ff, 3.0 V, both at -40 C) and for the swing at ss, 3.0 V and 150 C, and the best five run again at every corner in 1 mV steps. The run took 19.7 core-min. The swing rules out 1181 of the sizings, and 5 have no crossing. Two sizings meet both levels at every corner, both with M1 to M4 at 2.5/0.45 um and M6 at 142/0.45 um, and M5 at 64 or 142 um. Their worst V_LH is 0.808 V, 8 mV inside the 0.8 V level, and their worst V_HL 1.982 and 1.955 V. Their least hysteresis is 0.589 and 0.548 V, and their swing at ss, 3.0 V and 150 C is 0.985. The earlier search, over the same ranges, had reported no sizing that met both levels with every body on its rail, and this run does not reproduce that. Among the best five, widening M5 from 64 to 142 um lowers the worst V_HL by 26 to 27 mV, and widening M6 in the same way raises the worst V_LH by 15 to 16 mV.
 
 st_alsarawi places M2 and M4 in an n-well of their own, tied to vp, so that their threshold no longer rises with the drop across M6. With the drawn sizes and M2 and M4 on iovdd, ``run_case11.sh`` gives a worst V_LH of 0.772 V and a worst V_HL of 1.938 V. With the well the worst V_LH is 0.836 V and the worst V_HL 1.940 V (table below), so the well raises V_LH by 64 mV and leaves V_HL, which is set with vp at the rail, within 2 mV. The drawn sizes are M1 = M3 = 5/0.45 um, M2 = M4 = 2.5/0.45 um, M5 = M6 = 64/0.45 um in eight fingers. With KP_p/KP_n = 0.395 for sg13_hv devices at L = 0.45 um, tt and 27 C (``benches/review/run_case6.sh``), these give α1 = 0.444, α2 = 3.58 and α3 = 5.06. V_HO lies at 1.35 V at tt, 3.3 V and 27 C, below half of iovdd, because V_HL at 3.6 V is the binding edge.
 
@@ -173,7 +173,7 @@ The corner run is ``benches/review/run_case2.sh st_alsarawi``, which runs every 
      - 1.014
      - 0.672
 
-The worst V_HL is 1.940 V at ss, 3.6 V and -40 C, 60 mV inside the 2.0 V level, and the worst V_LH is 0.836 V at fs, 3.0 V and -40 C, 36 mV inside the 0.8 V level. The two points named in the plan are not the worst ones for this sizing: V_HL at sf, 3.6 V and -40 C is 1.929 V, and V_LH at fs, 3.0 V and 150 C is 0.875 V. ``benches/review/run_case10.sh`` at commit 4462b53 gives a swing of 0.9864 at ss, 3.0 V and 150 C, with 100 fF and 10 uA opposing each state as in the spec bench, on the schematic and on the extracted netlist alike. The swing over all corners is left to ``make corners``, which is not written yet.
+The worst V_HL is 1.940 V at ss, 3.6 V and -40 C, 60 mV inside the 2.0 V level, and the worst V_LH is 0.836 V at fs, 3.0 V and -40 C, 36 mV inside the 0.8 V level. The two points named in the plan are not the worst ones for this sizing: V_HL at sf, 3.6 V and -40 C is 1.929 V, and V_LH at fs, 3.0 V and 150 C is 0.875 V. ``benches/review/run_case10.sh`` at commit bd3a671 gives a swing of 0.9864 at ss, 3.0 V and 150 C, with 100 fF and 10 uA opposing each state as in the spec bench, on the schematic and on the extracted netlist alike. The swing over all corners is left to ``make corners``, which is not written yet.
 
 The inner node vn rests on the subthreshold current of M5 while Y is high, so a threshold might depend on how long A dwells at a rail. ``benches/review/run_case8.sh`` holds A at each rail for 1 us to 10 ms before each 100 us edge, at tt and 3.3 V, at -40, 27 and 125 C, on the schematic and the extracted netlist. At commit b2a6329 no threshold moved by more than 4 mV with the dwell, which is the scatter of the transient itself, and the ramp gap of the spec bench stays at 3.6 mV or less. M3 ties vcn to vn while Y is high, so at the switching point vn is set by the current of M1 through M5 in strong inversion, not by its resting level.
 

@@ -128,7 +128,7 @@ The figures that signoff only compares within a factor are checked against a sec
 
 out_core carries a receiver's 3.3 V output into the 1.2 V core. Its first stage is a thick-oxide inverter on iovdd that switches near half of iovdd (1.65 V at tt and 27 C on the schematic), where every receiver's output has already jumped. Two thick-oxide inverters on vdd follow, and only then the thin-oxide driver (sg13_lv_nmos 2/0.13 um, sg13_lv_pmos 4/0.13 um), whose gate node is tg. Y follows A. The core supply enters the cell on Metal4 from the template's vdd and vss rails.
 
-The 3.3 V edge of the first stage drives the NMOS gate of the second with a full swing but its PMOS gate with only 1.2 V, so the second stage's output falls fast, and the gate-drain overlap of the third stage kicks tg below ground when A falls. The second and third stages are therefore small (0.3 um NMOS, 1 and 0.6 um PMOS), and the thin driver's own gate loads tg. `benches/review/run_case9.sh` at commit 4462b53 runs the chain alone on the schematic at tt, -40 C and a 60 ps input edge into 5 fF. With a 1 um NMOS and a 2 um PMOS in every stage, the thin driver included, the largest voltage across a thin device is 1.435 V and the delay is 0.58 ns rising and 0.40 ns falling. With the drawn sizes the stress is 1.255 V and the delay grows to 0.79 ns rising and 1.11 ns falling.
+The 3.3 V edge of the first stage drives the NMOS gate of the second with a full swing but its PMOS gate with only 1.2 V, so the second stage's output falls fast, and the gate-drain overlap of the third stage kicks tg below ground when A falls. The second and third stages are therefore small (0.3 um NMOS, 1 and 0.6 um PMOS), and the thin driver's own gate loads tg. `benches/review/run_case9.sh` at commit bd3a671 runs the chain alone on the schematic at tt, -40 C and a 60 ps input edge into 5 fF. With a 1 um NMOS and a 2 um PMOS in every stage, the thin driver included, the largest voltage across a thin device is 1.435 V and the delay is 0.58 ns rising and 0.40 ns falling. With the drawn sizes the stress is 1.255 V and the delay grows to 0.79 ns rising and 1.11 ns falling.
 
 The spec bench, benches/out_core.sp, drives one copy of out_core with a full 0 to vio to 0 pulse at the fastest transition of its Liberty, and another from the output of an extracted st_conventional whose input ramps up and down in 100 ns. The post script takes the largest voltage between any two terminals of the thin NMOS and PMOS over each edge of each drive, and lv_stress is the largest of the four. Both copies of out_core drive 50 fF, the load of the locked swing row, and the swing is taken with the 10 uA load opposing each state. The figures after extraction are listed in the next table, from the sign-off run of `make` on a clean clone at commit 931fffa (build/signoff/out_core/spec).
 
