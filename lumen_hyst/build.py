@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from functools import lru_cache
 
@@ -71,7 +72,12 @@ def step_layout(cell, cdl_path):
     gds_path.unlink(missing_ok=True)
     command = ["klayout", "-zz", "-rd", f"cdl_file={cdl_path}", "-rd", f"out={gds_path}",
                "-r", str(LAYOUT_DIR / f"{cell}.py")]
-    text = run(cell, "layout", command, BUILD / "logs" / f"{cell}.layout.log", env=klayout_env())
+
+    # The kit's PCell library writes and then deletes a fixed file name in the
+    # temporary folder as it loads, so layouts drawn side by side need one each.
+    with tempfile.TemporaryDirectory(dir=BUILD, prefix=f"klayout-{cell}-") as scratch:
+        env = {**klayout_env(), "TMPDIR": scratch}
+        text = run(cell, "layout", command, BUILD / "logs" / f"{cell}.layout.log", env=env)
     if "ERROR" in text or not gds_path.is_file():
         raise BuildError(cell, "layout", f"no layout written, log in {BUILD / 'logs' / f'{cell}.layout.log'}")
     return gds_path

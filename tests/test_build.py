@@ -163,6 +163,15 @@ def test_failing_generator_names_layout(sandbox):
     assert "drawing failed on purpose" in log.read_text()
 
 
+def test_each_layout_has_a_temporary_folder_of_its_own(sandbox):
+    (sandbox / "layout" / f"{CELL}.py").write_text("import os, tempfile\nprint('scratch', tempfile.gettempdir())\n")
+    with pytest.raises(build.BuildError, match="no layout written"):
+        build.step_layout(CELL, sandbox / "build" / "cdl" / f"{CELL}.cdl")
+    log = (sandbox / "build" / "logs" / f"{CELL}.layout.log").read_text()
+    assert f"scratch {sandbox / 'build' / 'klayout-'}{CELL}-" in log
+    assert not list((sandbox / "build").glob("klayout-*"))
+
+
 def test_generator_writing_nothing_names_layout(sandbox):
     (sandbox / "layout" / f"{CELL}.py").write_text(SILENT_GENERATOR)
     cdl_path = sandbox / "build" / "cdl" / f"{CELL}.cdl"
