@@ -102,7 +102,7 @@ With out_core and its own sign-off added, the whole of ``.ci/run`` on a clean cl
    * - signoff run signoff/out_core.toml, with six bench runs
      - 16 s
 
-The main job of the README, ``make``, runs the same flow as ``.ci/run`` without the tests. On a clean clone at commit 931fffa, ``taskset -c 0,1 make`` with an empty HOME took 363 s and 11.2 core-min on two cores. Its steps are listed in the next table, from the times that each command printed.
+The main job of the README, ``make``, runs the same flow as ``.ci/run`` without the tests. On a clean clone at commit 931fffa, ``taskset -c 0,1 make`` with an empty HOME took 363 s and 11.2 core-min on two cores. Its steps are listed in the next table, from the times that each command printed. The same run at commit 5cf7c22, whose flow is the same, took 479 s and 14.9 core-min, so the cost of one run can vary by a third with the speed of the machine.
 
 .. list-table::
    :header-rows: 1

@@ -13,7 +13,7 @@ The machine must carry the ihp-sg13g2 kit under `PDK_ROOT` and the tools xschem,
 
 `make` checks each layout once, inside `signoff run`, as CI does. Its last lines are the verdict lines of signoff/receivers.toml and signoff/out_core.toml, printed after the rows of signoff/pending, and it exits non-zero when either verdict is SIGNOFF FAIL or a run ends without a verdict. Its time on a clean clone with two cores is given in the next paragraph.
 
-On a clean clone at commit 931fffa, `taskset -c 0,1 make` with an empty HOME took 6 min 3 s of wall time and 11.2 core-min of CPU time, as `/usr/bin/time` reported it. Of the wall time, the build took 20 s, the receivers' Liberty 156 s, the edge runs 7 s and out_core's Liberty 46 s, and set-up, `signoff extract` and the two sign-off runs took the remaining 134 s.
+On a clean clone at commit 5cf7c22, `taskset -c 0,1 make` with an empty HOME took 7 min 59 s of wall time and 14.9 core-min of CPU time, as `/usr/bin/time` reported it. Of the wall time, the build took 20 s, the receivers' Liberty 212 s, the edge runs 12 s and out_core's Liberty 65 s, and set-up, `signoff extract` and the two sign-off runs took the remaining 170 s. The same flow at commit 931fffa had taken 6 min 3 s and 11.2 core-min, and the CPU time grew in the same proportion as the wall time, so the difference between the two runs lies in the machine's speed at the time.
 
 Other targets are listed in the next table.
 
@@ -29,7 +29,7 @@ Other targets are listed in the next table.
 
 The same steps are available as `lumen-hyst netlist`, `lumen-hyst build CELL [--views-only | --gds-only]`, `lumen-hyst characterise [--config FILE]`, `lumen-hyst edges` and `lumen-hyst views`. Every output goes under build/, which is never committed.
 
-One job count serves every parallel step. `make JOBS=N` passes `--jobs N` to build, characterise and edges, and JOBS and `--jobs` default to the cores that the process may use (`nproc`, which follows `taskset`). A count of 0, a negative count or a non-number is refused. build runs up to N cells side by side and gives the kit's DRC of each its share of N as the thread count (`--mp`). characterise and edges run N ngspice processes, each in a run folder of its own with one thread.
+One job count serves every parallel step. `make JOBS=N` passes `--jobs N` to build, characterise and edges, and JOBS and `--jobs` default to the cores that the process may use (`nproc`, which follows `taskset`). A count of 0, a negative count or a non-number is refused. build runs up to N cells side by side and gives the kit's DRC of each its share of N as the thread count (`--mp`). Each layout is drawn with a temporary folder of its own, because the kit's PCell library writes and deletes a file of a fixed name in that folder as it loads. characterise and edges run N ngspice processes, each in a run folder of its own with one thread.
 
 The long commands print a line as each step ends, flushed at once so that `make | cat` shows it then. The line gives the command, the elapsed time, the cell (and corner), the step and its status. Each command closes with a table of cell by step with the last status of each, and build, characterise and edges exit non-zero when a step fails.
 
