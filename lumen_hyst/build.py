@@ -16,7 +16,7 @@ from . import lef as lef_writer
 from . import magic, netlist
 from .cells import CellError, drawn
 from .kit import KitError, klayout_env, python_exe, tech_dir
-from .progress import Progress
+from .progress import Progress, reported
 
 LAYOUT_DIR = ROOT / "layout"
 SCHEM_DIR = ROOT / "schem"
@@ -146,13 +146,13 @@ def build(cell, progress, checks=True, drc_threads=1):
     if cell not in cells():
         raise BuildError(cell, "setup", f"unknown cell; cells: {', '.join(cells())}")
 
-    cdl_path = reported(cell, "netlist", progress, step_netlist, cell)
-    gds_path = reported(cell, "layout", progress, step_layout, cell, cdl_path)
+    cdl_path = reported(progress, cell, "netlist", step_netlist, cell)
+    gds_path = reported(progress, cell, "layout", step_layout, cell, cdl_path)
     if checks:
-        reported(cell, "drc", progress, step_drc, cell, gds_path, drc_threads)
-        reported(cell, "lvs", progress, step_lvs, cell, gds_path, cdl_path)
-    reported(cell, "extract", progress, step_extract, cell, gds_path)
-    reported(cell, "lef", progress, step_lef, cell, gds_path)
+        reported(progress, cell, "drc", step_drc, cell, gds_path, drc_threads)
+        reported(progress, cell, "lvs", step_lvs, cell, gds_path, cdl_path)
+    reported(progress, cell, "extract", step_extract, cell, gds_path)
+    reported(progress, cell, "lef", step_lef, cell, gds_path)
 
 
 def redraw(cell, progress):
@@ -162,18 +162,7 @@ def redraw(cell, progress):
     cdl_path = BUILD / "cdl" / f"{cell}.cdl"
     if not cdl_path.is_file():
         raise BuildError(cell, "layout", f"{cdl_path} not found; build the cell once first")
-    reported(cell, "layout", progress, step_layout, cell, cdl_path)
-
-
-def reported(cell, step, progress, function, *args):
-    """One step of one cell, with a progress line when it ends."""
-    try:
-        result = function(*args)
-    except Exception:
-        progress(cell, step, "failed")
-        raise
-    progress(cell, step)
-    return result
+    reported(progress, cell, "layout", step_layout, cell, cdl_path)
 
 
 def main(argv):

@@ -17,7 +17,7 @@ from .cells import RECEIVER_CONFIG, CellError, cell as cell_info
 from .kit import KitError
 from .liberty import BASE_LOADS, BASE_SLEWS, RAMP_PER_SLEW
 from .ngspice import SpiceError, Workers, model_lines
-from .progress import Progress
+from .progress import Progress, reported
 from .waveform import WaveformError, delay, integral, read_raw, transition, vector
 
 CONFIG = RECEIVER_CONFIG
@@ -273,17 +273,6 @@ def table_rows(job, along_slew):
 # Runs
 # -----------------------------------------------------------------------------
 
-def outcome(job, step, future, progress, detail=""):
-    """The future's result, with a progress line either way."""
-    try:
-        result = future.result()
-    except Exception:
-        progress(job.label, step, "failed", detail)
-        raise
-    progress(job.label, step, "done", detail)
-    return result
-
-
 def run_points(workers, jobs, wanted, step, progress):
     """Simulate every (slew, loads) pair in wanted[job] and store the points."""
     futures = []
@@ -298,7 +287,7 @@ def run_points(workers, jobs, wanted, step, progress):
 
             futures.append((job, slew, workers.submit(deck, f"{job.cell.name}.sp", read)))
     for job, slew, future in futures:
-        for load, point in outcome(job, step, future, progress, f"{slew} ns").items():
+        for load, point in reported(progress, job.label, step, future.result, detail=f"{slew} ns").items():
             job.points[(slew, load)] = point
     for job in jobs:
         count = len(wanted[job])
@@ -310,7 +299,7 @@ def characterise(jobs, workers, progress):
                                  lambda folder, job=job: read_leakage(job, folder)))
             for job in jobs]
     for job, future in leak:
-        job.leakage = outcome(job, "leakage", future, progress)
+        job.leakage = reported(progress, job.label, "leakage", future.result)
 
     run_points(workers, jobs, {job: [(s, job.loads) for s in job.slews] for job in jobs}, "grid", progress)
 

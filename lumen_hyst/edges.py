@@ -18,7 +18,7 @@ from .edge_table import INCLUDE, EdgeError, write
 from .kit import KitError
 from .liberty import BASE_SLEWS, RAMP_PER_SLEW, SLEW_HIGH, SLEW_LOW
 from .ngspice import SpiceError, Workers, model_lines
-from .progress import Progress
+from .progress import Progress, reported
 from .waveform import WaveformError, read_raw, transition, vector
 
 EXTRACTED = BUILD / "extracted"
@@ -91,16 +91,11 @@ def run(jobs, progress):
                     read = lambda folder, rail=rail: measure(folder, rail)
                     futures.append((entry, corner, temp, workers.submit(text, "edge.sp", read)))
         for entry, corner, temp, future in futures:
-            label = f"{entry.name} {corner.name}"
-            try:
-                edges = future.result()
-            except (SpiceError, WaveformError):
-                progress(label, f"{temp:g} C", "failed")
-                raise
+            edges = reported(progress, f"{entry.name} {corner.name}", f"{temp:g} C", future.result,
+                             detail=lambda edges: f"rise {edges['rise'] * 1e12:.1f} ps, "
+                                                  f"fall {edges['fall'] * 1e12:.1f} ps")
             rows.append({"cell": entry.name, "corner": corner.name, "temp": temp,
                          "rise_ns": edges["rise"] * 1e9, "fall_ns": edges["fall"] * 1e9})
-            progress(label, f"{temp:g} C", "done",
-                     f"rise {edges['rise'] * 1e12:.1f} ps, fall {edges['fall'] * 1e12:.1f} ps")
     return rows
 
 

@@ -234,9 +234,10 @@ def netlist_cell(sch_path, out_dir):
             raise NetlistError(f"{cell}: xschem not found on PATH") from None
 
         spice_path = Path(run_dir) / f"{cell}.spice"
+        errors = error_lines(result.stderr)
         if result.returncode != 0:
             failure = f"xschem exited with {result.returncode}"
-        elif error_lines(result.stderr):
+        elif errors:
             failure = "xschem reported errors"
         elif not spice_path.is_file() or not spice_path.read_text().strip():
             failure = "xschem wrote no netlist"

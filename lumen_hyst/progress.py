@@ -7,6 +7,20 @@ import threading
 import time
 
 
+def reported(progress, label, step, function, *args, detail=""):
+    """function(*args), with a progress line that says whether it failed.
+
+    detail may be text, or a function of the result that gives it.
+    """
+    try:
+        result = function(*args)
+    except Exception:
+        progress(label, step, "failed")
+        raise
+    progress(label, step, "done", detail(result) if callable(detail) else detail)
+    return result
+
+
 class Progress:
     """Prints one flushed line per step, with the elapsed time, and keeps each step's last status."""
 

@@ -5,7 +5,7 @@
 import io
 import re
 
-from lumen_hyst.progress import Progress
+from lumen_hyst.progress import Progress, reported
 
 
 def test_each_line_names_cell_step_and_time():
@@ -44,3 +44,22 @@ def test_lines_are_flushed_as_written():
     progress("st_a typ", "27 C")
     progress("st_a typ", "125 C")
     assert out.flushes == 2
+
+
+def test_reported_step_says_done_or_failed():
+    out = io.StringIO()
+    progress = Progress("build", out)
+    assert reported(progress, "st_a", "layout", lambda x: x * 2, 3, detail=lambda value: f"got {value}") == 6
+
+    def crash():
+        raise RuntimeError("deck crashed")
+
+    try:
+        reported(progress, "st_a", "drc", crash)
+    except RuntimeError:
+        pass
+    else:
+        raise AssertionError("the error must pass through")
+    lines = out.getvalue().splitlines()
+    assert lines[0].endswith("layout     done  got 6")
+    assert lines[1].endswith("drc        failed")
