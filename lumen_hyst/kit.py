@@ -40,6 +40,10 @@ def io_gds(kit=KIT):
     return kit_dir(kit) / "libs.ref" / "sg13g2_io" / "gds" / "sg13g2_io.gds"
 
 
+def io_spice(kit=KIT):
+    return kit_dir(kit) / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
+
+
 def klayout_env(kit=KIT):
     env = dict(os.environ)
     env["KLAYOUT_PATH"] = str(tech_dir("klayout", kit))

@@ -12,7 +12,7 @@ import tempfile
 from pathlib import Path
 
 from . import BUILD, ROOT
-from .kit import KIT, KitError, tech_dir
+from .kit import KIT, KitError, io_spice, kit_dir, tech_dir
 
 SCHEM_DIR = ROOT / "schem"
 CDL_DIR = BUILD / "cdl"
@@ -97,7 +97,7 @@ def reason_lines(stderr):
 
 
 def check_cdl(cell, cdl_text, sch_text):
-    subckt = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*)$", cdl_text,
+    subckt = re.search(rf"^\.subckt\s+{re.escape(cell)}\b(.*)$", "\n".join(logical_lines(cdl_text)),
                        re.IGNORECASE | re.MULTILINE)
     if not subckt:
         raise NetlistError(f"{cell}: netlist holds no .subckt {cell}")
@@ -115,6 +115,99 @@ def check_cdl(cell, cdl_text, sch_text):
             f"{cell}: .subckt ports {' '.join(ports)} differ from schematic pins "
             f"{' '.join(expected)}"
         )
+
+
+# Kit subcircuits
+
+def logical_lines(text):
+    """SPICE lines with their + continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def calls(lines):
+    """Cell name and whether parameters follow, for every X line."""
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0][0] not in "Xx":
+            continue
+        names = [field for field in fields[1:] if "=" not in field]
+        if names:
+            yield names[-1], "=" in fields[-1]
+
+
+def defined_names(lines):
+    headers = [line.split() for line in lines if line.lower().startswith(".subckt")]
+    return {fields[1].lower() for fields in headers if len(fields) > 1}
+
+
+def spice_subcircuits(text, source):
+    """Subcircuits of a SPICE file by lower-case name, each as its own lines."""
+    found = {}
+    current = None
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt":
+            if current is not None or len(fields) < 2:
+                raise NetlistError(f"{source}:{number}: .subckt without a name or inside another")
+            current = [line]
+            found[fields[1].lower()] = current
+        elif current is not None:
+            current.append(line)
+            if keyword == ".ends":
+                current = None
+    if current is not None:
+        raise NetlistError(f"{source}: .subckt {current[0].split()[1]} has no .ends")
+    return found
+
+
+def kit_subcircuits(cdl_text, spice_path, source):
+    """cdl_text with every kit subcircuit it calls, and their own calls, appended.
+
+    An X line that carries parameters is a kit device (sg13_hv_nmos, rppd) unless
+    its name is a subcircuit. One with no parameters must name a subcircuit.
+    """
+    lines = logical_lines(cdl_text)
+    defined = defined_names(lines)
+    wanted = [(name, parameters, None) for name, parameters in calls(lines)
+              if name.lower() not in defined]
+    if not wanted:
+        return cdl_text
+
+    try:
+        kit_text = Path(spice_path).read_text()
+    except OSError as error:
+        raise NetlistError(f"kit SPICE netlist {spice_path} cannot be read ({error.strerror})") from None
+    kit_cells = spice_subcircuits(kit_text, source)
+
+    copied = set()
+    while wanted:
+        name, parameters, caller = wanted.pop()
+        key = name.lower()
+        if key in copied or key in defined:
+            continue
+        if key not in kit_cells:
+            if parameters:
+                continue
+            where = f" (called in {caller})" if caller else ""
+            raise NetlistError(f"subcircuit {name}{where} is defined neither in the netlist "
+                               f"nor in {source}")
+        copied.add(key)
+        wanted += [(callee, callee_parameters, name)
+                   for callee, callee_parameters in calls(logical_lines("\n".join(kit_cells[key])))]
+
+    if not copied:
+        return cdl_text
+
+    blocks = [f"** kit_path: {source}\n" + "\n".join(kit_cells[key]) + "\n"
+              for key in kit_cells if key in copied]
+    return cdl_text.rstrip("\n") + "\n\n" + "\n".join(blocks)
 
 
 # Simulation netlist
@@ -247,7 +340,16 @@ def netlist_cell(sch_path, out_dir):
             raise NetlistError(f"{cell}: {failure}"
                                + "".join(f"\n  {line}" for line in reason_lines(result.stderr)))
 
-        check_cdl(cell, spice_path.read_text(), sch_path.read_text(errors="replace"))
+        cdl_text = spice_path.read_text()
+        check_cdl(cell, cdl_text, sch_path.read_text(errors="replace"))
+
+        try:
+            kit_spice = io_spice()
+            full_text = kit_subcircuits(cdl_text, kit_spice, kit_spice.relative_to(kit_dir()))
+        except (NetlistError, KitError) as error:
+            raise NetlistError(f"{cell}: {error}") from None
+        if full_text != cdl_text:
+            spice_path.write_text(full_text)
         shutil.move(spice_path, cdl_path)
 
     return cdl_path
