@@ -14,7 +14,7 @@ from . import BUILD, ROOT
 from . import jobs as job_option
 from . import lef as lef_writer
 from . import magic, netlist
-from .cells import CellError, drawn
+from .cells import CellError, built, segments
 from .kit import KitError, klayout_env, python_exe, tech_dir
 from .progress import Progress, reported
 
@@ -29,10 +29,16 @@ class BuildError(Exception):
         self.step = step
 
 
+# The kit's KLayout LVS extracts two of the three rppd of sg13g2_IOPadAnalog,
+# missing the secondary protection's, so pad and padres come out as one net.
+KIT_LVS_GAP = ("not run: the kit's LVS deck joins pad and padres of sg13g2_IOPadAnalog; "
+               "signoff's lvs judges the segment")
+
+
 def cells():
-    """The cells of the configurations, each with a schematic and a generator."""
+    """The layouts of the configurations, each with a schematic and a generator."""
     try:
-        names = drawn()
+        names = built()
     except CellError as error:
         raise BuildError("library", "setup", str(error)) from None
     for name in names:
@@ -150,6 +156,13 @@ def build(cell, progress, checks=True, drc_threads=1):
     gds_path = reported(progress, cell, "layout", step_layout, cell, cdl_path)
     if checks:
         reported(progress, cell, "drc", step_drc, cell, gds_path, drc_threads)
+
+    # A segment has no views of its own: signoff extracts it for its bench
+    if cell in segments():
+        if checks:
+            progress(cell, "lvs", "not run", KIT_LVS_GAP)
+        return
+    if checks:
         reported(progress, cell, "lvs", step_lvs, cell, gds_path, cdl_path)
     reported(progress, cell, "extract", step_extract, cell, gds_path)
     reported(progress, cell, "lef", step_lef, cell, gds_path)
@@ -187,23 +200,31 @@ def main(argv):
         print(f"build: {error}", file=sys.stderr, flush=True)
         return 1
 
-    # Cells build side by side, and the kit's DRC of each takes its share of the jobs
-    parallel = max(1, min(args.jobs, len(names)))
-    threads = max(1, args.jobs // parallel)
-
-    def one(cell):
+    def one(cell, threads):
         if args.gds_only:
             redraw(cell, progress)
         else:
             build(cell, progress, checks=not args.views_only, drc_threads=threads)
 
+    # Cells build side by side, and the kit's DRC of each takes its share of
+    # the jobs. A segment places the cells as built, so it follows them.
     failed = []
-    with ThreadPoolExecutor(max_workers=parallel) as pool:
-        for cell, future in [(cell, pool.submit(one, cell)) for cell in names]:
-            try:
-                future.result()
-            except BuildError as error:
-                print(f"build: {error}", file=sys.stderr, flush=True)
+    for group in ([n for n in names if n not in segments()], [n for n in names if n in segments()]):
+        if not group:
+            continue
+        if failed:
+            for cell in group:
+                progress(cell, "setup", "failed", f"not drawn: {', '.join(failed)} failed")
                 failed.append(cell)
+            break
+        parallel = max(1, min(args.jobs, len(group)))
+        threads = max(1, args.jobs // parallel)
+        with ThreadPoolExecutor(max_workers=parallel) as pool:
+            for cell, future in [(cell, pool.submit(one, cell, threads)) for cell in group]:
+                try:
+                    future.result()
+                except BuildError as error:
+                    print(f"build: {error}", file=sys.stderr, flush=True)
+                    failed.append(cell)
     progress.close()
     return 1 if failed else 0

@@ -12,6 +12,7 @@ from . import ROOT
 
 RECEIVER_CONFIG = ROOT / "signoff" / "receivers.toml"
 OUTPUT_CONFIG = ROOT / "signoff" / "out_core.toml"
+SEGMENT_CONFIG = ROOT / "signoff" / "ring_segment.toml"
 SCHEM_DIR = ROOT / "schem"
 
 FUNCTIONS = {"A": "non-inverting", "!A": "inverting"}
@@ -76,9 +77,19 @@ def output_stages():
     return tuple(configured(OUTPUT_CONFIG))
 
 
+@lru_cache(maxsize=None)
+def segments():
+    return tuple(configured(SEGMENT_CONFIG))
+
+
 def drawn():
-    """Every cell of the configurations, receivers first."""
+    """Every cell of the library, receivers first."""
     return list(receivers()) + list(output_stages())
+
+
+def built():
+    """Every layout the build draws, the segments last because they place the cells."""
+    return drawn() + list(segments())
 
 
 def schematic_function(name, schem_dir=None):
@@ -109,7 +120,7 @@ def cell(name):
 
 def main(argv=None):
     try:
-        print(" ".join(drawn()))
+        print(" ".join(built()))
     except CellError as error:
         print(f"cells: {error}", file=sys.stderr)
         return 1

@@ -14,8 +14,13 @@ def test_receivers_are_those_of_the_configuration():
     assert cells.drawn() == listed + ["out_core"]
 
 
+def test_segment_is_built_after_the_cells_it_places():
+    assert cells.segments() == ("ring_segment",)
+    assert cells.built() == cells.drawn() + ["ring_segment"]
+
+
 def test_every_cell_has_a_schematic_and_a_generator():
-    for name in cells.drawn():
+    for name in cells.built():
         assert (ROOT / "schem" / f"{name}.sch").is_file()
         assert (ROOT / "layout" / f"{name}.py").is_file()
 
