@@ -22,6 +22,11 @@ SCHEDULE_FILE = "schedule.txt"
 EDGES = ("rise", "fall")
 SUPPLY = "v(vdd)"
 
+# The bench takes the pad back by REVERSE and holds it there; a hold that
+# strays further than HELD from that level is a fault of the bench.
+REVERSE = 0.05
+HELD = 1e-3
+
 
 class ReversalError(Exception):
     pass
@@ -36,6 +41,10 @@ class Window:
 
 def core_column(lane):
     return f"v(core_{lane})"
+
+
+def pad_column(lane):
+    return f"v(pad_{lane})"
 
 
 # -----------------------------------------------------------------------------
@@ -75,7 +84,7 @@ def read_schedule(path):
 
 
 def read_data(path, lanes):
-    names = ["time", SUPPLY] + [core_column(lane) for lane in lanes]
+    names = ["time", SUPPLY] + [name for lane in lanes for name in (pad_column(lane), core_column(lane))]
     columns = read_columns(path, names)
     times = columns["time"]
     for i in range(1, len(times)):
@@ -142,23 +151,49 @@ def edge_kick(columns, lane, edge, window):
     if found is None:
         raise ReversalError(f"{label}: {core} never crosses half of vcore from {window.start:g} s "
                             f"before the reversal at {window.reverse:g} s")
-    t_cross, rose = found
+    _, rose = found
 
-    # Signed so that the previous level lies below and the pin moves on upwards
+    # Signed so that the previous level lies below and the pin moves on upwards.
+    # The moves are taken from the level at the reversal, so that an overshoot
+    # of the transition itself settling back is not read as a kick.
     sign = 1.0 if rose else -1.0
-    extreme = sign * value_at(times, columns[SUPPLY], t_cross) / 2
+    before = bisect.bisect_right(times, window.reverse) - 1
+    extreme = sign * columns[core][before]
     drops = []
-    for i in range(bisect.bisect_right(times, t_cross), bisect.bisect_right(times, window.end)):
+    for i in range(before + 1, bisect.bisect_right(times, window.end)):
         level = sign * columns[core][i]
         extreme = max(extreme, level)
-        if times[i] >= window.reverse:
-            drops.append(extreme - level)
+        drops.append(extreme - level)
     if not drops:
         raise ReversalError(f"{label}: no sample in the hold from {window.reverse:g} "
                             f"to {window.end:g} s")
+    check_hold(columns, lane, edge, window)
 
     hold = trace(times, columns, (SUPPLY,), window.reverse, window.end)
     return max(drops) / mean(hold)
+
+
+def check_hold(columns, lane, edge, window):
+    """The pad goes back by REVERSE from where it stood at the reversal, and stays.
+
+    Only samples are judged: the reversal's corners are set during the run,
+    so ngspice need not land a time step on them.
+    """
+    times = columns["time"]
+    pad = columns[pad_column(lane)]
+    back = -1.0 if edge == "rise" else 1.0
+    before = bisect.bisect_right(times, window.reverse) - 1
+    start = pad[before]
+    inside = range(before + 1, bisect.bisect_right(times, window.end))
+    for i in inside:
+        moved = back * (pad[i] - start)
+        if not -HELD <= moved <= REVERSE + HELD:
+            raise ReversalError(f"{lane} {edge}: the pad is at {pad[i]:.4f} V at {times[i]:g} s, "
+                                f"outside the reversal from {start:.4f} V")
+    final = pad[inside[-1]]
+    if abs(back * (final - start) - REVERSE) > HELD:
+        raise ReversalError(f"{lane} {edge}: the pad ends the hold at {final:.4f} V, not "
+                            f"{REVERSE * 1e3:g} mV back from {start:.4f} V")
 
 
 def lane_figures(run_dir, lanes):

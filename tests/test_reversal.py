@@ -17,7 +17,8 @@ LAST = 200
 # Windows in ns, around core crossings at 45 and 135 ns
 WINDOWS = {"rise": (10, 50, 80), "fall": (100, 140, 170)}
 
-PAD = [(0, 0.0), (10, 0.0), (50, 1.70), (52, 1.65), (80, 1.65), (90, 3.3), (100, 3.3),
+# Slow approaches, 0.125 mV/ns, then 50 mV back from the reversal point
+PAD = [(0, 0.0), (10, 1.695), (50, 1.70), (52, 1.65), (80, 1.65), (90, 3.3), (100, 1.105),
        (140, 1.10), (142, 1.15), (170, 1.15), (180, 0.0), (LAST, 0.0)]
 
 
@@ -41,12 +42,12 @@ def sampled(points):
     return values
 
 
-def run_folder(tmp_path, lanes, supply=None, windows=None):
+def run_folder(tmp_path, lanes, supply=None, windows=None, pad=PAD):
     """reversal.txt and schedule.txt for lanes given as {lane: core breakpoints}."""
     columns = {"time": [t * NS for t in range(LAST + 1)],
                "v(vdd)": sampled(supply or [(0, VCORE), (LAST, VCORE)])}
     for lane, points in lanes.items():
-        columns[f"v(pad_{lane})"] = sampled(PAD)
+        columns[f"v(pad_{lane})"] = sampled(pad)
         columns[f"v(core_{lane})"] = sampled(points)
     write_wrdata(tmp_path / "reversal.txt", columns)
 
@@ -89,16 +90,26 @@ def test_dip_before_the_reversal_is_left_out(tmp_path):
 
 
 def test_kick_against_hand_value(tmp_path):
-    # vcore 1.08 V. The pin overshoots to 1.13 V at 48 ns, before the reversal,
-    # and falls to 1.00 V at 60 ns in the hold, while vdd climbs linearly from
-    # 1.08 V at 50 ns to 1.12 V at 80 ns (mean 1.10 V over the hold). Kick on
-    # the rising edge = (1.13 - 1.00) / 1.10 = 0.1181818.
+    # vcore 1.08 V. The pin overshoots to 1.13 V at 48 ns and is back at
+    # 1.08 V at the reversal (50 ns); that settling is no kick. In the hold it
+    # falls to 1.00 V at 60 ns, while vdd climbs linearly from 1.08 V at 50 ns
+    # to 1.12 V at 80 ns (mean 1.10 V over the hold). Kick on the rising edge
+    # = (1.08 - 1.00) / 1.10 = 0.0727273.
     points = [(0, 0.0), (40, 0.0), (48, 1.13), (50, 1.08), (60, 1.00), (70, 1.08),
               (130, 1.08), (140, 0.0), (LAST, 0.0)]
     supply = [(0, 1.08), (50, 1.08), (80, 1.12), (90, 1.08), (LAST, 1.08)]
     figures = lane_figures(run_folder(tmp_path, {"st_a": points}, supply), ["st_a"])
-    assert figures["st_a_kick_rise"] == pytest.approx(0.13 / 1.10, abs=1e-7)
+    assert figures["st_a_kick_rise"] == pytest.approx(0.08 / 1.10, abs=1e-7)
     assert figures["st_a_kick_fall"] == 0.0
+
+
+def test_move_after_a_rise_in_the_hold_counts_from_its_top(tmp_path):
+    # The pin climbs on from 1.08 to 1.15 V in the hold, then falls to 1.05 V:
+    # the move back is 0.10 V, of a mean vcore of 1.2 V.
+    points = [(0, 0.0), (40, 0.0), (50, 1.08), (60, 1.15), (70, 1.05), (80, 1.2),
+              (130, 1.2), (140, 0.0), (LAST, 0.0)]
+    figures = lane_figures(run_folder(tmp_path, {"st_a": points}), ["st_a"])
+    assert figures["st_a_kick_rise"] == pytest.approx(0.10 / VCORE, abs=1e-7)
 
 
 # Worst of two edges and lanes
@@ -276,3 +287,34 @@ def test_command_prints_nothing_when_a_later_lane_fails(tmp_path, capsys):
     assert reversal.main(["--dir", str(folder), "st_a", "st_b"]) == 1
     err = capsys.readouterr()
     assert "st_b rise" in err.err and "never crosses" in err.err and err.out == ""
+
+
+# Drive during the hold
+
+def pad_with(changes):
+    return [changes.get(t, (t, v)) for t, v in PAD]
+
+
+# The pad stands at 1.70 V (rise, 50 ns) and 1.10 V (fall, 140 ns) at the
+# reversals, so the hold belongs at 1.65 and 1.15 V, within 1 mV.
+@pytest.mark.parametrize("changes, words", [
+    ({80: (80, 1.70)}, r"st_a rise: the pad ends the hold at 1.7000 V, not 50 mV back from 1.7000 V"),
+    ({52: (52, 1.68), 80: (80, 1.68)}, r"st_a rise: the pad ends the hold at 1.6800 V"),
+    ({52: (52, 1.6511), 80: (80, 1.6511)}, r"st_a rise: the pad ends the hold at 1.6511 V"),
+    ({52: (52, 1.6489), 80: (80, 1.6489)}, r"st_a rise: the pad is at 1.6489 V at 5.2e-08 s, outside"),
+    ({170: (170, 1.10)}, r"st_a fall: the pad ends the hold at 1.1000 V, not 50 mV back from 1.1000 V"),
+    ({142: (142, 1.1511), 170: (170, 1.1511)}, r"st_a fall: the pad is at 1.1511 V at 1.42e-07 s, outside"),
+    ({52: (52, 1.55)}, r"st_a rise: the pad is at 1.6250 V at 5.1e-08 s, outside the reversal from 1.7000 V"),
+    ({52: (52, 1.75)}, r"st_a rise: the pad is at 1.7250 V at 5.1e-08 s, outside the reversal"),
+])
+def test_pad_not_held_fails(tmp_path, changes, words):
+    folder = run_folder(tmp_path, {"st_a": core(0.0, 0.0)}, pad=pad_with(changes))
+    with pytest.raises(ReversalError, match=words):
+        lane_figures(folder, ["st_a"])
+
+
+def test_pad_held_just_inside_the_tolerance_passes(tmp_path):
+    folder = run_folder(tmp_path, {"st_a": core(0.0, 0.0)},
+                        pad=pad_with({52: (52, 1.6491), 142: (142, 1.1509), 80: (80, 1.6491),
+                                      170: (170, 1.1509)}))
+    assert lane_figures(folder, ["st_a"])["st_a_kick"] == 0.0
