@@ -6,10 +6,12 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 LUMEN   := $(PYTHON) -m lumen_hyst.cli
 SETUP   := $(VENV)/.installed
-CONFIGS := signoff/receivers.toml signoff/out_core.toml
+LIBRARY := signoff/receivers.toml signoff/out_core.toml
+CONFIGS := $(LIBRARY) signoff/ring_segment.toml
 JOBS    ?= $(shell nproc)
 
-# The cells of the configurations, so that a new receiver is listed once
+# The cells of the configurations, so that a new receiver is listed once, and
+# the ring segment, which places them
 CELLS    = $(shell python3 -m lumen_hyst.cells)
 
 # Benches and fault builds that signoff starts find the clone's own package
@@ -52,7 +54,7 @@ characterise: $(SETUP)
 	$(LUMEN) characterise --jobs $(JOBS) --config signoff/out_core.toml
 
 views: $(SETUP)
-	$(LUMEN) views $(CONFIGS)
+	$(LUMEN) views $(LIBRARY)
 
 signoff: $(SETUP)
 	tools/signoff.sh $(CONFIGS)
