@@ -116,6 +116,25 @@ def core_figures(run_dir):
     return figures
 
 
+def post_script(name, args, figures_of, errors):
+    """Figures of the run folder (--dir or $SIGNOFF_DIR), printed as "name = value"."""
+    run_dir = args.dir or os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        print(f"{name}: no run folder: give --dir or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    if not Path(run_dir).is_dir():
+        print(f"{name}: run folder {run_dir} not found", file=sys.stderr)
+        return 2
+    try:
+        figures = figures_of(Path(run_dir))
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m lumen_hyst.benches",
@@ -127,23 +146,13 @@ def main(argv=None):
     parser.add_argument("cell", help="cell on the bench, whose sense the thresholds must show")
     args = parser.parse_args(argv)
 
-    run_dir = args.dir or os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("benches: no run folder: give --dir or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
+    def figures(run_dir):
         info = cell(args.cell)
         if info.driven_by_receivers:
-            figures = core_figures(run_dir)
-        else:
-            figures = receiver_figures(run_dir, args.supply, args.rail, info.sense)
-    except (BenchError, CellError, ThresholdError, stress.StressError) as error:
-        print(f"benches: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+            return core_figures(run_dir)
+        return receiver_figures(run_dir, args.supply, args.rail, info.sense)
 
+    return post_script("benches", args, figures, (BenchError, CellError, ThresholdError, stress.StressError))
 
 if __name__ == "__main__":
     sys.exit(main())

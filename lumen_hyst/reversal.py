@@ -9,11 +9,11 @@
 import argparse
 import bisect
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .benches import post_script
 from .thresholds import ThresholdError, read_columns
 
 DATA_FILE = "reversal.txt"
@@ -231,22 +231,8 @@ def main(argv=None):
     parser.add_argument("lanes", nargs="+", metavar="LANE", help="receiver of the lane")
     args = parser.parse_args(argv)
 
-    run_dir = args.dir or os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        print("reversal: no run folder: give --dir or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    if not Path(run_dir).is_dir():
-        print(f"reversal: run folder {run_dir} not found", file=sys.stderr)
-        return 2
-    try:
-        figures = lane_figures(run_dir, args.lanes)
-    except (ReversalError, ThresholdError) as error:
-        print(f"reversal: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return post_script("reversal", args, lambda run_dir: lane_figures(run_dir, args.lanes),
+                       (ReversalError, ThresholdError))
 
 if __name__ == "__main__":
     sys.exit(main())

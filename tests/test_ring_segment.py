@@ -42,28 +42,15 @@ def test_lanes_in_the_other_order(tmp_path):
     assert [lane.receiver for lane in ring_segment.lanes(path)] == ["st_a", "st_b"]
 
 
-def test_padres_feeding_no_receiver_fails(tmp_path):
-    path = edited(tmp_path, "xrx_a padres_a", "xrx_a other_a")
-    with pytest.raises(ring_segment.SegmentError, match="xpad_a: padres feeds 0 receivers"):
-        ring_segment.lanes(path)
-
-
-def test_receiver_feeding_no_output_stage_fails(tmp_path):
-    path = edited(tmp_path, "xout_b y_b", "xout_b other_b")
-    with pytest.raises(ring_segment.SegmentError, match="xrx_b: Y feeds 0 output stages"):
-        ring_segment.lanes(path)
-
-
-def test_core_net_that_is_no_port_fails(tmp_path):
-    path = edited(tmp_path, "xout_a y_a core_a", "xout_a y_a inner_a")
-    with pytest.raises(ring_segment.SegmentError, match="inner_a, which is no port"):
-        ring_segment.lanes(path)
-
-
-def test_pad_with_too_few_nets_fails(tmp_path):
-    path = edited(tmp_path, "xpad_a vss vdd vss iovdd pad_a padres_a", "xpad_a vss vdd vss pad_a padres_a")
-    with pytest.raises(ring_segment.SegmentError, match="xpad_a: 5 nets for the 6 pins"):
-        ring_segment.lanes(path)
+@pytest.mark.parametrize("old, new, words", [
+    ("xrx_a padres_a", "xrx_a other_a", "xpad_a: padres feeds 0 receivers"),
+    ("xout_b y_b", "xout_b other_b", "xrx_b: Y feeds 0 output stages"),
+    ("xout_a y_a core_a", "xout_a y_a inner_a", "inner_a, which is no port"),
+    ("xpad_a vss vdd vss iovdd pad_a", "xpad_a vss vdd vss pad_a", "xpad_a: 5 nets for the 6 pins"),
+])
+def test_broken_lane_fails(tmp_path, old, new, words):
+    with pytest.raises(ring_segment.SegmentError, match=words):
+        ring_segment.lanes(edited(tmp_path, old, new))
 
 
 def test_missing_netlist_fails(tmp_path):
