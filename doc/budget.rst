@@ -123,6 +123,37 @@ The main job of the README, ``make``, runs the same flow as ``.ci/run`` without 
 
 The faults check of that run took 19 s of wall time on two cores for its three faults, two of which redraw st_steyaert and simulate it again, so a redrawing fault costs at most 0.32 core-min.
 
+The ring segment, three lanes of the kit's pad, a receiver and out_core, was measured with ``/usr/bin/time`` on six cores (``taskset -c 0-5``). The items are listed in the next table. The layout checks were run at commit 2e436cd and the bench at commit 8f44da1, whose layout is the same. The bench runs all lanes in one deck, so its cost is given for the deck and for one lane.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 14 14
+
+   * - Item
+     - Target
+     - CPU
+     - Wall (6 cores)
+   * - ``signoff run signoff/ring_segment.toml --only drc,lvs,pex``
+     - 0.28 min
+     - 3.5 min
+     - 93 s
+   * - ``signoff run signoff/ring_segment.toml --only spec``, nine runs of the reversal bench and the extraction they need
+     - 2.9 min
+     - 3.2 min
+     - 72 s
+   * - One run of the reversal bench, three lanes
+     - 19.5 s
+     - 15.0 to 25.8 s
+     -
+   * - The same, a lane and corner point
+     - 6.5 s
+     - 5.0 to 8.6 s
+     -
+
+The single runs are the decks that signoff wrote for typ at 27 C, slow at 125 C and fast at -40 C, run alone on one core with ``ngspice -b``, twice each. They took 15.2 to 18.6 s, 15.0 to 15.9 s and 24.4 to 25.8 s, and the spread between repeats of one deck shows how much the machine's speed varied. About 180 of the segment's 248 devices are the fingers of the pads' clamps, so most of each time step is spent in the pads. The kit's DRC of the whole segment takes most of the layout checks, about 100 s of wall time on several threads.
+
+The whole of ``.ci/run`` with the ring segment, on a clean clone at commit 8f44da1 with an empty HOME and six cores, took 24.4 core-min and 468 s. Setup took 20 s, the tests 66 s, the cells 19 s, characterisation 177 s and the three sign-off runs 186 s.
+
 3. Projection for the first release
 ===================================
 
@@ -141,9 +172,13 @@ The next table projects the first release from the counts of the plan. Items tha
      - 0.19 min (measured)
      - 1.9
    * - signoff drc, lvs, pex, lef, original
-     - 10 cells and the ring segment
+     - 10 cells
      - 0.28 min (measured)
-     - 3.1
+     - 2.8
+   * - signoff drc, lvs and pex of the ring segment
+     - 7 lanes
+     - 1.17 min a lane (measured on three)
+     - 8.2
    * - Liberty of the receivers
      - 7 receivers times 2 corners
      - 1.08 min (mean of three measured)
@@ -168,10 +203,10 @@ The next table projects the first release from the counts of the plan. Items tha
      - 1
      - 0.06 min (measured)
      - 0.1
-   * - Receiver with out_core and a 50 mV reversal
-     - 7 receivers times 2 corners times 3 temperatures
-     - 6.5 s (target)
-     - 4.6
+   * - Lane of the reversal bench, with its share of the extraction
+     - 7 lanes times 3 corners times 3 temperatures
+     - 7.1 s (measured mean on three lanes)
+     - 7.4
    * - Fastest receiver output edge for out_core's Liberty
      - 7 receivers times 2 corners times 3 temperatures
      - 1.1 s (measured)
@@ -179,6 +214,6 @@ The next table projects the first release from the counts of the plan. Items tha
    * - Total
      -
      -
-     - 33.7
+     - 44.4
 
-With the margin of one third the total is 45 core-min, or 23 min on two cores, against the 60 minute limit. The redrawing faults are costed at the bound of section 2, because signoff does not report the time of each fault copy. The ring segment is costed at one cell's sign-off, which its size will exceed, so it is measured when it is assembled.
+With the margin of one third the total is 59 core-min, or 30 min on two cores, against the 60 minute limit. The redrawing faults are costed at the bound of section 2, because signoff does not report the time of each fault copy. The ring segment's checks and its bench are costed by lane from the three-lane segment, although ring_filler and ring_tap will add cells to it, and the bench's mean is taken from ``--only spec``, which is above the 6.5 s target for a lane.

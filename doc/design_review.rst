@@ -25,7 +25,7 @@ The plan was reviewed before any cell was drawn, and each finding was given a fi
      - The kit's IO cells tap the substrate from both iovss and vss. A cell that continues those bands extracts vss equal to iovss, and LVS fails against a schematic that keeps them apart.
      - high
      - iovss and vss are one substrate ground in every schematic that carries the bands. Only iovdd and vdd stay apart.
-     - st_conventional draws both bands tied to their rails, and its schematic joins iovss and vss through ptap1 devices to sub!, as the kit's netlists do. The kit's LVS (``lumen-hyst build st_conventional``) and ``signoff run`` (check lvs) pass on it. The ring segment's LVS is not run yet.
+     - st_conventional draws both bands tied to their rails, and its schematic joins iovss and vss through ptap1 devices to sub!, as the kit's netlists do. The kit's LVS (``lumen-hyst build st_conventional``) and ``signoff run`` (check lvs) pass on it. The ring segment's schematic joins the pad's iovss to vss as the kit's gallery netlist (sg13g2_Gallery) does, and signoff's lvs of the segment matched 248 devices and 10 ports in the sign-off run of ``.ci/run`` on a clean clone at commit 8f44da1.
    * - R3
      - A planted cut of the Steyaert feedback contact that runs the whole build fails inside the build's own LVS, and a crash is no catch. With three or more fingers M5 has two drains, and one cut leaves it at half strength.
      - high
@@ -40,7 +40,7 @@ The plan was reviewed before any cell was drawn, and each finding was given a fi
      - With A on the pad side, no wire can reach it past the rails (Metal3 to TopMetal1 from y = 7 to 178 um), and a receiver's Y cannot reach out_core's A.
      - high
      - A and Y are Metal2 pins at the top edge with a Metal3 stub, like padres and p2c.
-     - st_conventional, st_steyaert, st_alsarawi and out_core draw A and Y with the same signal-pin helper of layout/draw.py, a Metal2 wire to y = 180 um with a Metal3 stub, and the committed LEF of each cell holds both pins on Metal2 and Metal3 at the top edge. The LEF writer refuses a signal pin that ends 5 nm short of the top edge (tests/test_lef.py, ``test_pin_short_of_the_top_edge_fails``). The check lef passed on all four cells in both configurations in the sign-off runs of ``make`` on a clean clone at commit 931fffa. The ring segment's LVS, which proves the wiring from padres to A and from Y to out_core, is not run yet.
+     - st_conventional, st_steyaert, st_alsarawi and out_core draw A and Y with the same signal-pin helper of layout/draw.py, a Metal2 wire to y = 180 um with a Metal3 stub, and the committed LEF of each cell holds both pins on Metal2 and Metal3 at the top edge. The LEF writer refuses a signal pin that ends 5 nm short of the top edge (tests/test_lef.py, ``test_pin_short_of_the_top_edge_fails``). The check lef passed on all four cells in both configurations in the sign-off runs of ``make`` on a clean clone at commit 931fffa. The ring segment wires padres to the receiver's A, the receiver's Y to out_core's A and out_core's Y to a core pin on Metal2 and Metal3 above the rails, and signoff's drc and lvs of the segment passed in the sign-off run of ``.ci/run`` on a clean clone at commit 8f44da1.
    * - R6
      - Writers that write straight into the committed folders make ``[[rebuilt]]`` compare a file with itself, and leave the locked Liberty paths under build/lib empty.
      - high
@@ -70,7 +70,7 @@ The plan was reviewed before any cell was drawn, and each finding was given a fi
      - Group 1 had to pass before ring_filler and ring_tap were drawn, but the ring segment that proves every junction contained them.
      - low
      - The ring segment grows with the groups. Group 1's holds the pad cell, the three group-1 receivers, out_core and a kit filler in both flips.
-     - Not covered yet. The ring segment and signoff/ring_segment.toml are on the pending list.
+     - layout/ring_segment.py places three lanes of sg13g2_IOPadAnalog, receiver and out_core, one for each group-1 receiver, with sg13g2_Filler2000 between the first two lanes unflipped and between the last two mirrored. ``.ci/run`` runs signoff/ring_segment.toml whole after the two library configurations, and its drc and lvs passed on a clean clone at commit 8f44da1. ring_filler and ring_tap join the segment when they are drawn (signoff/pending).
 
 2. Cases from a second review
 =============================
@@ -88,7 +88,7 @@ A second reading of the plan raised four cases, each checked with the shortest s
    * - C1
      - A Dokic N-type has feedback on its NMOS side only, so Y rises smoothly until the feedback device turns on. A 1.2 V stage behind it, switching near 0.55 V, flips first, and a few millivolts of noise on A flip it back.
      - Holds. With a Dokic N-type sized for 0.515 V of hysteresis (tt, 27 C), the 1.2 V stage flips at A = 1.3117 V, when the feedback device has 0.432 V of gate-source voltage against a 0.605 V threshold, 7.0 mV of A before the jump. Raising A by 50 mV after the flip flips it back. With an inverter on iovdd between Y and the 1.2 V stage, the output holds.
-     - out_core's first stage is a thick-oxide inverter on iovdd that switches at 1.65 V (tt, 27 C, the stage alone). The reversal bench, every receiver followed by out_core with A reversed by 50 mV after each core transition, is not built; the ring segment's pending row carries it.
+     - out_core's first stage is a thick-oxide inverter on iovdd that switches at 1.65 V (tt, 27 C, the stage alone). benches/ring_segment.sp drives each lane of the extracted ring segment through its pad, reverses the pad by 50 mV 100 ns after the core pin crosses half of vcore and holds it for 10 us, on both edges. In the sign-off run of ``.ci/run`` at commit 8f44da1 the largest kick of any drawn lane was 1.2e-4 of vcore, at all three corners and three temperatures (section 5, R16). The same bench script on the circuit of this case (tests/cases/reversal_c1.sp, ``pytest -s tests/test_reversal_c1.py`` at commit 8f44da1, tt, 27 C) reads a kick of 0.97 of vcore on the falling pad edge for the plain 1.2 V stage, against the 0.1 limit, and 1.1e-4 with the inverter on iovdd between Y and the 1.2 V stage.
    * - C2
      - The input levels are judged only at 3.3 V tt and 3.0 V ss, while V_HL rises with the supply. ``make corners`` runs 3.6 V only with ff, which lowers V_HL, and states no limit.
      - Holds for the plan. st_conventional meets the limits at all five process corners at 3.0 and 3.6 V from -40 to 150 C, on the schematic and on the extracted netlist alike. Its worst V_HL is 1.861 V (sf, 3.6 V, 150 C), its worst V_LH 0.967 V (fs, 3.0 V, -40 C) and its least hysteresis 0.479 V (ff, 3.0 V, -40 C).
@@ -205,9 +205,49 @@ A later review of the changed plan raised R12 to R15. The next table keeps them 
      - The reversal bench and the fastest-edge runs had no budget row.
      - low
      - Both are budgeted, the budget holds on measured costs, and the reversal transient is kept short.
-     - doc/budget.rst holds the measured cost of the fastest-edge runs (``lumen-hyst edges``, 1.1 s a run). The reversal bench comes with the ring segment and keeps its target cost of 6.5 s a run until then.
+     - doc/budget.rst holds the measured cost of the fastest-edge runs (``lumen-hyst edges``, 1.1 s a run) and of the reversal bench, which runs every lane of the segment in one deck (5.0 to 8.6 s of CPU a lane and corner point, against the 6.5 s target).
    * - R15
      - max_rate used edges of 10 % of the period and a 45 to 55 % duty window, so the kit's receiver had no max_rate at all.
      - medium
      - max_rate uses 1 ns edges, a 40 to 60 % duty window and the 10 % rail margin.
      - Not covered yet. The compare command, its rate search and the unit test of that search are not built.
+
+5. Findings on the ring segment, corners, compare and output-stage changes
+==========================================================================
+
+A third review, of the ring segment's lanes, the locked segment corners, compare, ``make corners`` and the job count, raised R16 to R20. The next table keeps them with their present state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - The reversal bench drove each lane through the kit's own netlist of sg13g2_IOPadAnalog, whose dantenna and dpantenna diodes stop ngspice on a slow pad ramp, so every reversal row would fail.
+     - high
+     - The bench runs on the segment as signoff extracts it, pads included. Only if that stops ngspice does a second cell, ring_lanes, carry the lanes without their pads.
+     - ``signoff run signoff/ring_segment.toml`` in ``.ci/run`` on a clean clone at commit 8f44da1 ran benches/ring_segment.sp on the extracted segment, with the clamps, diodes and rppd of all three pads, at typ, slow and fast and at -40, 27 and 125 C, and no run stopped. ring_lanes is therefore not drawn. The rows of st_conventional, st_steyaert and st_alsarawi held, and the four lanes not drawn yet stand in signoff/pending.
+   * - R17
+     - Compare, datasheets, a small sweep, a corners subset and a third reversal corner went into CI with no budget row.
+     - high
+     - CI runs compare at one point per row, and every addition to CI gets a budget row.
+     - The third reversal corner is measured in doc/budget.rst. Compare, datasheets, the sweep and ``make corners`` are not built yet and keep their target costs there.
+   * - R18
+     - The kit row's delay check against the kit's Liberty could not catch a factor of 2 on the rising edge, nor swapped edges on the sum.
+     - medium
+     - The falling edge alone is compared, with the reason for leaving out the rising edge and the secondary protection stated.
+     - Not covered yet. compare is not built.
+   * - R19
+     - ``make corners`` through the locked limits judged 150 C nowhere and failed the stress row at 1.32 V by construction.
+     - medium
+     - Configurations of their own names state the specification's limits at 150 C too, with a test holding them equal to the locked ones.
+     - Not covered yet. ``make corners`` stands in signoff/pending.
+   * - R20
+     - The kit's CDL writes the pad's rppd resistors as ideal R elements, which signoff's lvs refuses, and the kit's KLayout LVS misses the secondary protection's rppd, so pad and padres come out as one net.
+     - high
+     - The segment's schematic takes the pad from the kit's SPICE netlist, and the kit's KLayout LVS is not used for the segment, with the reason stated.
+     - ``lumen-hyst netlist`` appends sg13g2_IOPadAnalog and every subcircuit below it from the kit's SPICE netlist to build/cdl/ring_segment.cdl (tests/test_kit_subckt.py), and signoff's lvs matched 248 devices and 10 ports, every device of the three pads included, at commit 8f44da1. ``benches/review/run_case12.sh`` at commit e457f85 runs the kit's KLayout LVS on the same layout and schematic. The netlists do not match, the extracted pad holds two rppd against the three of the schematic, and its pins read pad|padres. ``lumen-hyst build ring_segment`` therefore reports its LVS step as not run, with the reason.

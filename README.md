@@ -11,9 +11,9 @@ The machine must carry the ihp-sg13g2 kit under `PDK_ROOT` and the tools xschem,
 | `make` | the CI flow: every cell drawn, extracted and given its LEF, characterised, then `signoff run` of every configuration, ending with the pending list and the verdict lines |
 | `make test` | runs the tests |
 
-`make` checks each layout once, inside `signoff run`, as CI does. Its last lines are the verdict lines of signoff/receivers.toml and signoff/out_core.toml, printed after the rows of signoff/pending, and it exits non-zero when either verdict is SIGNOFF FAIL or a run ends without a verdict. Its time on a clean clone with two cores is given in the next paragraph.
+`make` checks each layout once, inside `signoff run`, as CI does. Its last lines are the verdict lines of signoff/receivers.toml, signoff/out_core.toml and signoff/ring_segment.toml, printed after the rows of signoff/pending, and it exits non-zero when any verdict is SIGNOFF FAIL or a run ends without a verdict. Its time on a clean clone with two cores is given in the next paragraph.
 
-On a clean clone at commit 5cf7c22, `taskset -c 0,1 make` with an empty HOME took 7 min 59 s of wall time and 14.9 core-min of CPU time, as `/usr/bin/time` reported it. Of the wall time, the build took 20 s, the receivers' Liberty 212 s, the edge runs 12 s and out_core's Liberty 65 s, and set-up, `signoff extract` and the two sign-off runs took the remaining 170 s. The same flow at commit 931fffa had taken 6 min 3 s and 11.2 core-min, and the CPU time grew in the same proportion as the wall time, so the difference between the two runs lies in the machine's speed at the time.
+On a clean clone at commit 5cf7c22, `taskset -c 0,1 make` with an empty HOME took 7 min 59 s of wall time and 14.9 core-min of CPU time, as `/usr/bin/time` reported it. Of the wall time, the build took 20 s, the receivers' Liberty 212 s, the edge runs 12 s and out_core's Liberty 65 s, and set-up, `signoff extract` and the two sign-off runs took the remaining 170 s. The same flow at commit 931fffa had taken 6 min 3 s and 11.2 core-min, and the CPU time grew in the same proportion as the wall time, so the difference between the two runs lies in the machine's speed at the time. The ring segment's sign-off, added since, costs about 7 core-min more (doc/budget.rst, section 2).
 
 Other targets are listed in the next table.
 
@@ -22,10 +22,10 @@ Other targets are listed in the next table.
 | `make setup` | the virtual environment .venv with the package and its test runner |
 | `make netlist` | CDL of every schematic in build/cdl/ |
 | `make cells` | the interactive build of every cell, with the kit's DRC and LVS |
-| `make ci-cells` | layout, extraction and LEF only, as in CI, where DRC and LVS run once inside `signoff run` |
+| `make ci-cells` | layout, extraction and LEF only, as in CI, where DRC and LVS run once inside `signoff run`, then the ring segment's layout |
 | `make characterise` | `signoff extract` of both configurations, Liberty of the receivers, the fastest receiver edges into out_core, then Liberty of out_core, all at both CI corners in build/lib/, and Verilog in build/verilog/ |
 | `make views` | replaces lef/, lib/ and verilog/ by their twins in build/ for a deliberate commit, once every twin is complete |
-| `make signoff` | `signoff run` of signoff/receivers.toml and signoff/out_core.toml, the pending list, then the verdict lines |
+| `make signoff` | `signoff run` of signoff/receivers.toml, signoff/out_core.toml and signoff/ring_segment.toml, the pending list, then the verdict lines |
 
 The same steps are available as `lumen-hyst netlist`, `lumen-hyst build CELL [--views-only | --gds-only]`, `lumen-hyst characterise [--config FILE]`, `lumen-hyst edges` and `lumen-hyst views`. Every output goes under build/, which is never committed.
 
@@ -35,13 +35,13 @@ The long commands print a line as each step ends, flushed at once so that `make 
 
 ## 2. Sign-off
 
-The project needs the `signoff` command, which is installed with the machine and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. The library is signed off in two configurations, because a Liberty library holds one supply voltage. signoff/receivers.toml holds the receivers, with iovdd as the corner's supply, and signoff/out_core.toml holds out_core, with vdd as the corner's supply and vio for its 3.3 V input. Each includes its locked limits (signoff/receivers.limits.toml, signoff/out_core.limits.toml). The locked files are copies of the project's specification and are never edited here. `.ci/run` runs both configurations whole and fails when either fails.
+The project needs the `signoff` command, which is installed with the machine and is not part of this repository. Only a run whose last line reads `SIGNOFF PASS` is signed off. The library is signed off in two configurations, because a Liberty library holds one supply voltage. signoff/receivers.toml holds the receivers, with iovdd as the corner's supply, and signoff/out_core.toml holds out_core, with vdd as the corner's supply and vio for its 3.3 V input. Each includes its locked limits (signoff/receivers.limits.toml, signoff/out_core.limits.toml). A third configuration, signoff/ring_segment.toml, signs off the cells together with the kit's pads (section 7). The locked files are copies of the project's specification and are never edited here. `.ci/run` runs the three configurations whole and fails when any fails.
 
 The verdict lines mean the following for the library.
 
 | Verdict | Meaning |
 |---|---|
-| SIGNOFF PASS | Every check of the configuration passed. Only this signs the library off, and a release needs it for both configurations. |
+| SIGNOFF PASS | Every check of the configuration passed. Only this signs the library off, and a release needs it for all three configurations. |
 | SIGNOFF OPEN | Some items failed, and each of them stands in signoff/pending with its reason. The exit status is 0, but the library is not signed off and is not released while the list holds a row. |
 | SIGNOFF PARTIAL | The run left checks out (`--only`), so it says nothing of the checks not run. It is never a sign-off. |
 | SIGNOFF FAIL | An item failed that is not on the pending list, or a check could not run. `make` and `.ci/run` fail. SIGNOFF ERROR is the same for a configuration that cannot be read. |
@@ -69,6 +69,7 @@ A new receiver is listed once, in the cell list of signoff/receivers.toml, which
 | layout/CELL.py | the layout generator on layout/template.py and layout/draw.py |
 | benches/CELL.sp | the spec bench, which includes benches/receiver.inc |
 | signoff/receivers.toml | the name in the [library] cell list, a [[cell]] entry with its ports, a [[bench]] entry and its hysteresis floor |
+| schem/ring_segment.sch, benches/ring_segment.sp, signoff/ring_segment.toml | its lane of the ring segment (section 7) |
 
 ## 4. Spec benches
 
@@ -172,6 +173,38 @@ The fastest is st_steyaert's rising output at the typical corner and -40 C, so o
 
 tests/test_out_core_agreement.py runs the spec bench and the characteriser's deck on the schematics at tt, -40 C and a 60 ps edge and compares them with ngspice's own measure in a deck of different timing. The stress of each edge must agree within 4 mV and each delay within 2 %, and each peak must lie just after its own edge. The test also requires the two edges to differ by more than twice that tolerance in stress and in delay, so that a figure taken on the wrong edge cannot pass. The same test shows that the receiver drive kicks tg past a rail on each ramp of the receiver's input. tests/test_stress.py shows with two synthetic drives, one kicked harder on each edge, that a reading taken on the rising edge alone misses the falling peak.
 
-## 7. Checks left to other levels
+## 7. Ring segment
+
+The ring segment proves the cells together, as a chip team places them: a kit pad feeds a receiver, the receiver feeds out_core, and out_core drives a pin into the core. layout/ring_segment.py assembles one lane for each drawn receiver, side by side, each lane the kit's sg13g2_IOPadAnalog, the receiver and out_core. The kit's sg13g2_Filler2000 stands between lanes, unflipped after the first lane and mirrored after the second, so that pad to receiver, receiver to out_core, out_core to filler and filler to pad each occur with the filler in both flips. The kit's cells are instances of the cells of the kit's sg13g2_io GDS under their own names, and the library's cells are instances of their built GDS. The generator reads the lanes from the segment's netlist, in the order of its core pins.
+
+The supplies join by abutment, and iovdd, iovss, vdd and vss are labelled once, over the first pad. The core-side wiring runs in a channel 3 um tall above the cells' top edge, where no rail lies. A Metal2 riser continues each pin upwards, and a Metal3 run at y = 181.5 um joins padres to the receiver's A and the receiver's Y to out_core's A. out_core's Y rises to a core pin at the top of the channel. The segment's ports are listed in the next table.
+
+| Port | Use |
+|---|---|
+| pad_CELL | the lane's pad, labelled on the pad cell's Metal3 pin at its top edge |
+| core_CELL | out_core's Y of the lane, a Metal2 pin with a Metal3 stub at y = 183 um |
+| iovdd, iovss, vdd, vss | the rails |
+
+schem/ring_segment.sch is the segment's schematic, drawn from the circuit with the cells as their own symbols and the pad as a primitive symbol. `lumen-hyst netlist` appends sg13g2_IOPadAnalog and every subcircuit below it from the kit's SPICE netlist of sg13g2_io, whose rppd resistors are devices. The kit's CDL writes them as ideal R elements, which signoff's lvs refuses. The pad's iovss pin is on vss, as in the kit's own gallery netlist, and the cells join the two grounds through their substrate ties.
+
+signoff/ring_segment.toml signs the segment off as an analog block at the corners of its locked limits (typ, slow and fast) and at -40, 27 and 125 C, and `.ci/run` runs it whole after the two library configurations. signoff's drc, lvs and pex judge the whole segment, the pads included, and its lvs matched 248 devices and 10 ports at commit 8f44da1. The kit's KLayout LVS is not used for the segment, because it extracts two of the three rppd of sg13g2_IOPadAnalog and joins pad and padres into one net (`benches/review/run_case12.sh`). `lumen-hyst build ring_segment` draws the segment after the cells it places and runs the kit's DRC, and reports its LVS step as not run, with that reason.
+
+### Reversal bench
+
+benches/ring_segment.sp is the reversal bench, and it runs on the netlist that signoff extracts from the segment, pads included. It places the drive of benches/reversal.inc on each lane's pad and 10 fF on each core pin. A first transient scouts each lane's thresholds with a triangle of 10 us edges. In a second, each pad approaches its rising threshold at 1 mV/us from 80 mV below the scouted value, and ngspice stops as the lane's core pin crosses half of vcore. 100 ns later the pad is taken back by 50 mV over 100 ns and held for 10 us, and the falling edge follows in the same way. The post script, `python3 -m lumen_hyst.reversal LANE ...`, takes each lane's kick as the largest move of the core pin back towards its previous level during either hold, measured from its level at the reversal, as a fraction of vcore. It also refuses a hold in which the pad strays by more than 1 mV from 50 mV below where it stood. The locked limit is 0.1.
+
+The kicks in the sign-off run of `.ci/run` on a clean clone at commit 8f44da1 are listed in the next table, as the largest of both edges over the nine corner points (build/signoff/ring_segment/spec).
+
+| Lane | Largest kick (of vcore) | Where |
+|---|---|---|
+| st_conventional | 1.2e-5 | typ, 125 C |
+| st_steyaert | 1.1e-4 | fast, 27 C |
+| st_alsarawi | 1.2e-4 | typ, 27 C |
+
+Every receiver jumps through half of iovdd, where out_core's first stage switches, so its core pin does not move back. The bench can fail: on the circuit of review case C1, a Dokic N-type trigger feeding a 1.2 V stage (tests/cases/reversal_c1.sp, which the library does not contain), the same post script reads a kick of 0.97 of vcore on the falling pad edge, and 1.1e-4 with an inverter on iovdd between the trigger and the 1.2 V stage (`pytest -s tests/test_reversal_c1.py` at commit 8f44da1, tt and 27 C).
+
+A new receiver adds its lane to schem/ring_segment.sch, its pad and core nets, its lane_drive instance and its name in the lanes list of benches/ring_segment.sp, and its name in the post command of signoff/ring_segment.toml. tests/test_ring_segment.py and tests/test_kit_subckt.py hold each of these lists to the receivers of signoff/receivers.toml.
+
+## 8. Checks left to other levels
 
 The interactive build runs the kit's DRC without its density rules, as `signoff run` does for cells. A lone 20 by 180 um cell cannot meet the minimum metal and active densities (M1.j, M2.j, M3.k, M4.k, M5.k, TM1.d, AFil.g, GFil.g fail on st_conventional), which are met by the fill of the assembled ring and core. Antenna rules are not run, as in `signoff run`.
