@@ -154,7 +154,7 @@ class Segment:
 # -----------------------------------------------------------------------------
 
 def riser(canvas, x, top):
-    """Metal2 from a pin's top edge up to the channel, with a Via2 at top."""
+    """Metal2 from just below a pin's top end up into the channel."""
     height = canvas.template.height
     canvas.box("Metal2", x - WIRE / 2, height - 0.29, x + WIRE / 2, top)
 

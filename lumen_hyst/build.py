@@ -31,7 +31,7 @@ class BuildError(Exception):
 
 # The kit's KLayout LVS extracts two of the three rppd of sg13g2_IOPadAnalog,
 # missing the secondary protection's, so pad and padres come out as one net.
-KIT_LVS_GAP = ("not run: the kit's LVS deck joins pad and padres of sg13g2_IOPadAnalog; "
+KIT_LVS_GAP = ("the kit's LVS deck joins pad and padres of sg13g2_IOPadAnalog; "
                "signoff's lvs judges the segment")
 
 

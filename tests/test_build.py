@@ -126,6 +126,16 @@ def test_unknown_cell_raises_setup_error(sandbox):
     assert caught.value.cell == "nosuchcell"
 
 
+def test_segment_leaves_lvs_to_signoff(monkeypatch):
+    ran = []
+    for step in ("netlist", "layout", "drc", "lvs", "extract", "lef"):
+        monkeypatch.setattr(build, f"step_{step}", lambda *args, step=step: ran.append(step) or step)
+    steps = Steps()
+    build.build("ring_segment", steps)
+    assert ran == ["netlist", "layout", "drc"]
+    assert steps == [("netlist", "done"), ("layout", "done"), ("drc", "done"), ("lvs", "not run")]
+
+
 # -----------------------------------------------------------------------------
 # Layout alone
 # -----------------------------------------------------------------------------
