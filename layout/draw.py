@@ -360,9 +360,9 @@ class Canvas:
         self.box("Metal2", x - 0.25, min(start, end), x + 0.25, max(start, end))
         self.via(x, end, "Metal2", "Metal3")
 
-    def signal_pin(self, net, x, y_from):
-        """Metal2 pin wire from y_from to the top edge, with a Metal3 stub there."""
-        top = self.template.height
+    def signal_pin(self, net, x, y_from, top=None):
+        """Metal2 pin wire from y_from to top (the top edge), with a Metal3 stub there."""
+        top = self.template.height if top is None else top
         self.pin("Metal2", net, x - 0.145, y_from, x + 0.145, top)
         self.box("Via2", x - 0.095, top - 0.24, x + 0.095, top - 0.05)
         self.pin("Metal3", net, x - 0.25, top - 0.29, x + 0.25, top)

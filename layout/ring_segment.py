@@ -34,7 +34,6 @@ WIRE      = 0.29     # Metal2 risers, as wide as the pins they continue
 TRACK     = 0.30     # Metal3 runs
 TRACK_Y   = 181.5    # centre of the Metal3 runs
 CHANNEL   = 183.0    # top of the segment, where the core pins end
-PIN_DEPTH = 0.29     # Metal3 stub of a core pin
 
 
 class SegmentError(Exception):
@@ -166,28 +165,18 @@ def connect(canvas, x_from, x_to):
     canvas.box("Metal3", x_from, TRACK_Y - TRACK / 2, x_to, TRACK_Y + TRACK / 2)
 
 
-def core_pin(canvas, net, x):
-    """A pin at the top of the channel, as the cells' own pins end at theirs."""
-    riser(canvas, x, CHANNEL)
-    canvas.pin("Metal2", net, x - WIRE / 2, CHANNEL - 1.0, x + WIRE / 2, CHANNEL)
-    canvas.box("Via2", x - 0.095, CHANNEL - 0.24, x + 0.095, CHANNEL - 0.05)
-    canvas.pin("Metal3", net, x - 0.25, CHANNEL - PIN_DEPTH, x + 0.25, CHANNEL)
-
-
-def pin_x(macros, macro, pin):
-    """Centre of a pin's Metal2 rectangle at the top edge, from the LEF."""
-    rects = [r for layer, r in macros[macro]["pins"].get(pin, []) if layer == "Metal2"]
-    if not rects:
-        raise SegmentError(f"{macro} has no Metal2 pin {pin} in its LEF")
-    x0, _, x1, _ = max(rects, key=lambda r: r[3])
-    return (x0 + x1) / 2
-
-
 def pin_box(macros, macro, pin, layer):
+    """The pin's topmost rectangle on layer, from the LEF."""
     rects = [r for name, r in macros[macro]["pins"].get(pin, []) if name == layer]
     if not rects:
         raise SegmentError(f"{macro} has no {layer} pin {pin} in its LEF")
     return max(rects, key=lambda r: r[3])
+
+
+def pin_x(macros, macro, pin):
+    """Centre of a pin's Metal2 rectangle at the top edge."""
+    x0, _, x1, _ = pin_box(macros, macro, pin, "Metal2")
+    return (x0 + x1) / 2
 
 
 # -----------------------------------------------------------------------------
@@ -226,7 +215,8 @@ def main(cdl_path, out_path):
                 receiver_x + pin_x(own, lane.receiver, "A"))
         connect(canvas, receiver_x + pin_x(own, lane.receiver, "Y"),
                 stage_x + pin_x(own, OUTPUT_STAGE, "A"))
-        core_pin(canvas, lane.core_net, stage_x + pin_x(own, OUTPUT_STAGE, "Y"))
+        canvas.signal_pin(lane.core_net, stage_x + pin_x(own, OUTPUT_STAGE, "Y"),
+                          template.height - 0.29, top=CHANNEL)
 
         # the pad's own pin at the top edge
         x0, y0, x1, y1 = pin_box(kit_macros, KIT_PAD, "pad", "Metal3")

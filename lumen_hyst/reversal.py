@@ -158,23 +158,25 @@ def edge_kick(columns, lane, edge, window):
     # of the transition itself settling back is not read as a kick.
     sign = 1.0 if rose else -1.0
     before = bisect.bisect_right(times, window.reverse) - 1
+    inside = range(before + 1, bisect.bisect_right(times, window.end))
+    if not inside:
+        raise ReversalError(f"{label}: no sample in the hold from {window.reverse:g} "
+                            f"to {window.end:g} s")
+    check_hold(columns, lane, edge, before, inside)
+
     extreme = sign * columns[core][before]
     drops = []
-    for i in range(before + 1, bisect.bisect_right(times, window.end)):
+    for i in inside:
         level = sign * columns[core][i]
         extreme = max(extreme, level)
         drops.append(extreme - level)
-    if not drops:
-        raise ReversalError(f"{label}: no sample in the hold from {window.reverse:g} "
-                            f"to {window.end:g} s")
-    check_hold(columns, lane, edge, window)
 
     hold = trace(times, columns, (SUPPLY,), window.reverse, window.end)
     return max(drops) / mean(hold)
 
 
-def check_hold(columns, lane, edge, window):
-    """The pad goes back by REVERSE from where it stood at the reversal, and stays.
+def check_hold(columns, lane, edge, before, inside):
+    """The pad goes back by REVERSE from the last sample before the reversal, and stays.
 
     Only samples are judged: the reversal's corners are set during the run,
     so ngspice need not land a time step on them.
@@ -182,9 +184,7 @@ def check_hold(columns, lane, edge, window):
     times = columns["time"]
     pad = columns[pad_column(lane)]
     back = -1.0 if edge == "rise" else 1.0
-    before = bisect.bisect_right(times, window.reverse) - 1
     start = pad[before]
-    inside = range(before + 1, bisect.bisect_right(times, window.end))
     for i in inside:
         moved = back * (pad[i] - start)
         if not -HELD <= moved <= REVERSE + HELD:
@@ -233,6 +233,7 @@ def main(argv=None):
 
     return post_script("reversal", args, lambda run_dir: lane_figures(run_dir, args.lanes),
                        (ReversalError, ThresholdError))
+
 
 if __name__ == "__main__":
     sys.exit(main())
