@@ -157,3 +157,12 @@ def load(path):
         raise ConfigError(f"{path}: no cells in [library]")
 
     return Config(data.get("name", path.stem), path, corners, cells)
+
+
+def corner(path, name):
+    """One corner of a configuration, by name."""
+    corners = load(path).corners
+    for found in corners:
+        if found.name == name:
+            return found
+    raise ConfigError(f"{path}: no corner '{name}'; corners: {', '.join(c.name for c in corners)}")

@@ -2,7 +2,6 @@
 # lef.py    Abstract view from the layout and the template
 # =============================================================================
 
-import importlib.util
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,7 +11,7 @@ try:
 except ImportError:
     import klayout.db as db
 
-from lumen_hyst import ROOT
+from lumen_hyst import layout_module
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 CUTS = ("Via1", "Via2")
@@ -35,14 +34,7 @@ class Label:
 
 
 def layout_template():
-    module = sys.modules.get("template")
-    if module is None or not hasattr(module, "LAYERS"):
-        path = ROOT / "layout" / "template.py"
-        spec = importlib.util.spec_from_file_location("template", path)
-        module = importlib.util.module_from_spec(spec)
-        spec.loader.exec_module(module)
-        sys.modules["template"] = module
-    return module
+    return layout_module("template")
 
 
 # -----------------------------------------------------------------------------
