@@ -22,7 +22,7 @@ ifeq ($(shell echo '$(JOBS)' | grep -xE '[1-9][0-9]*'),)
 $(error JOBS must be a whole number of 1 or more, not '$(JOBS)')
 endif
 
-.PHONY: all setup netlist cells ci-cells characterise views signoff test clean
+.PHONY: all setup netlist cells ci-cells characterise views signoff sweep sweep-ci test clean
 
 # Each layout is checked once, inside signoff run, as in CI
 all: ci-cells characterise signoff
@@ -58,6 +58,17 @@ views: $(SETUP)
 
 signoff: $(SETUP)
 	tools/signoff.sh $(CONFIGS)
+
+# Al-Sarawi sizing sweep over the paper's alpha1 range, outside CI
+SWEEP_ALPHAS := --alpha2 1.41 --alpha3 2 --corner typ --temp 27
+
+sweep: $(SETUP)
+	$(LUMEN) sweep st_alsarawi --alpha1 0.15:1.3 $(SWEEP_ALPHAS) --points 12 --jobs $(JOBS)
+
+# Three drawn points and one whose M2 is past the finger limit
+sweep-ci: $(SETUP)
+	$(LUMEN) sweep st_alsarawi --alpha1 0.2:3.0 $(SWEEP_ALPHAS) --points 4 --jobs $(JOBS) --out build/sweep/ci
+	$(LUMEN) sweep check build/sweep/ci/st_alsarawi.csv --drawn 3 --illegal 1
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q

@@ -72,8 +72,9 @@ def step_netlist(cell):
         raise BuildError(cell, "netlist", str(error)) from None
 
 
-def step_layout(cell, cdl_path):
-    gds_path = BUILD / "gds" / f"{cell}.gds"
+def step_layout(cell, cdl_path, gds_path=None, logs=None):
+    gds_path = gds_path or BUILD / "gds" / f"{cell}.gds"
+    log = (logs or BUILD / "logs") / f"{cell}.layout.log"
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     gds_path.unlink(missing_ok=True)
     command = ["klayout", "-zz", "-rd", f"cdl_file={cdl_path}", "-rd", f"out={gds_path}",
@@ -81,23 +82,24 @@ def step_layout(cell, cdl_path):
 
     # The kit's PCell library writes and then deletes a fixed file name in the
     # temporary folder as it loads, so layouts drawn side by side need one each.
+    BUILD.mkdir(parents=True, exist_ok=True)
     with tempfile.TemporaryDirectory(dir=BUILD, prefix=f"klayout-{cell}-") as scratch:
         env = {**klayout_env(), "TMPDIR": scratch}
-        text = run(cell, "layout", command, BUILD / "logs" / f"{cell}.layout.log", env=env)
+        text = run(cell, "layout", command, log, env=env)
     if "ERROR" in text or not gds_path.is_file():
-        raise BuildError(cell, "layout", f"no layout written, log in {BUILD / 'logs' / f'{cell}.layout.log'}")
+        raise BuildError(cell, "layout", f"no layout written, log in {log}")
     return gds_path
 
 
-def step_drc(cell, gds_path, threads):
-    run_dir = BUILD / "drc" / cell
+def step_drc(cell, gds_path, threads, run_dir=None, logs=None):
+    run_dir = run_dir or BUILD / "drc" / cell
     shutil.rmtree(run_dir, ignore_errors=True)
     deck = tech_dir("klayout") / "tech" / "drc" / "run_drc.py"
     # Density is a chip-level rule: a lone 20 um cell cannot hold the fill that
     # the ring and core provide, so it is judged on the assembled ring.
     command = [python_exe(), str(deck), f"--path={gds_path}", f"--topcell={cell}",
                f"--run_dir={run_dir}", "--no_density", f"--mp={threads}"]
-    log = BUILD / "logs" / f"{cell}.drc.log"
+    log = (logs or BUILD / "logs") / f"{cell}.drc.log"
     try:
         text = run(cell, "drc", command, log)
     except BuildError:
@@ -110,14 +112,14 @@ def step_drc(cell, gds_path, threads):
         raise BuildError(cell, "drc", f"no verdict in {log}")
 
 
-def step_lvs(cell, gds_path, cdl_path):
-    run_dir = BUILD / "lvs" / cell
+def step_lvs(cell, gds_path, cdl_path, run_dir=None, logs=None):
+    run_dir = run_dir or BUILD / "lvs" / cell
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     deck = tech_dir("klayout") / "tech" / "lvs" / "run_lvs.py"
     command = [python_exe(), str(deck), f"--layout={gds_path}", f"--netlist={cdl_path}",
                f"--topcell={cell}", f"--run_dir={run_dir}", "--run_mode=deep"]
-    text = run(cell, "lvs", command, BUILD / "logs" / f"{cell}.lvs.log", cwd=run_dir)
+    text = run(cell, "lvs", command, (logs or BUILD / "logs") / f"{cell}.lvs.log", cwd=run_dir)
     if "Netlists match" not in text:
         raise BuildError(cell, "lvs", f"netlists do not match, report in {run_dir}")
 

@@ -10,6 +10,8 @@ COMMANDS = {
     "characterise": "lumen_hyst.characterise",
     "edges": "lumen_hyst.edges",
     "views": "lumen_hyst.views",
+    "fit": "lumen_hyst.fit",
+    "sweep": "lumen_hyst.sweep",
 }
 
 

@@ -132,6 +132,38 @@ def extract(gds_path, cell, out_spice=None, run_dir=None):
     return out_spice
 
 
+# -----------------------------------------------------------------------------
+# Simulation form
+# -----------------------------------------------------------------------------
+
+FLOATING_NOTE = re.compile(r"\s+\*\*FLOATING\s*$")
+ZERO_OHMS = re.compile(r"^(R\S*\s+\S+\s+\S+\s+)0(?:\.0*)?\s*$", re.I)
+
+
+def simulation_netlist(text):
+    """Magic's netlist as ngspice reads it.
+
+    Magic notes a capacitor to a floating node with a trailing **FLOATING,
+    which ngspice takes for a parameter and refuses. A zero-ohm tie becomes
+    1 mOhm, as in signoff's extraction, because ngspice raises it to 1e-12
+    ohm and then stalls on the tiny time constant.
+    """
+    lines = []
+    for line in text.splitlines():
+        line = FLOATING_NOTE.sub("", line)
+        lines.append(ZERO_OHMS.sub(r"\g<1>1m", line))
+    return "\n".join(lines) + "\n"
+
+
+def subckt_ports(text, cell):
+    """Port order of the cell's .subckt, which Magic sets from the layout."""
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise MagicError(f"no .subckt {cell} in the extracted netlist")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) not in (2, 3):

@@ -11,7 +11,7 @@ try:
 except ImportError:
     import klayout.db as db
 
-from lumen_hyst.magic import MagicError, extract
+from lumen_hyst.magic import MagicError, extract, simulation_netlist, subckt_ports
 
 CELL = "st_strip"
 
@@ -52,3 +52,28 @@ def test_unknown_cell_fails(tmp_path):
     with pytest.raises(MagicError, match=r"st_absent: .*cell st_absent not found.*magic\.log"):
         extract(gds, "st_absent", tmp_path / "out.spice", tmp_path / "run")
     assert not (tmp_path / "out.spice").exists()
+
+
+# -----------------------------------------------------------------------------
+# Simulation form
+# -----------------------------------------------------------------------------
+
+def test_simulation_form_drops_the_floating_note_and_keeps_the_capacitor():
+    text = simulation_netlist("C21 a_1068_20025# iovss 9.31336f **FLOATING\nC0 Y vp 0.6f\n")
+    assert text.splitlines() == ["C21 a_1068_20025# iovss 9.31336f", "C0 Y vp 0.6f"]
+
+
+@pytest.mark.parametrize("value", ["0.000000", "0", "0."])
+def test_zero_ohm_tie_becomes_one_milliohm(value):
+    assert simulation_netlist(f"R0 iovss vss {value}\n") == "R0 iovss vss 1m\n"
+
+
+def test_resistor_of_some_ohms_is_kept():
+    assert simulation_netlist("R3 a b 0.5\nR4 c d 10\n") == "R3 a b 0.5\nR4 c d 10\n"
+
+
+def test_ports_in_layout_order():
+    text = ".subckt other X\n.ends\n.subckt st_strip A Y iovss iovdd\n.ends\n"
+    assert subckt_ports(text, "st_strip") == ["A", "Y", "iovss", "iovdd"]
+    with pytest.raises(MagicError, match="no .subckt st_none"):
+        subckt_ports(text, "st_none")
