@@ -355,7 +355,7 @@ def write_plot(points, vdd, nmos, pmos, path, alpha2, alpha3):
     unique = dict(zip(labels, handles))
     axes.legend(unique.values(), unique.keys(), fontsize=8)
     figure.tight_layout()
-    figure.savefig(path, dpi=120)
+    figure.savefig(path, dpi=120, metadata={"Software": "lumen-hyst sweep"})
     plt.close(figure)
 
 

@@ -205,6 +205,18 @@ def test_illegal_point_is_an_error_row_and_never_drawn(tmp_path, monkeypatch):
     assert check_csv(table, drawn=1, illegal=1) == {"drawn": 1, "illegal": 1, "failed": 0}
 
 
+def test_hand_error_is_relative_to_the_extracted_value():
+    assert sweep.error_pct(1.1, 1.0) == pytest.approx(10.0)
+    assert sweep.error_pct(1.0, 1.1) == pytest.approx(-100 / 11)
+
+
+def test_row_puts_each_error_beside_its_own_threshold():
+    point = sweep.Point(1, 0.5, 1.41, 2.0, sizing=size(0.5, 1.41, 2.0, KP_RATIO), status="drawn",
+                        measured=Thresholds(vhl=2.0, vlh=1.0), hand=Thresholds(vhl=1.9, vlh=1.05))
+    values = sweep.row(point)
+    assert (values["vhl_error_pct"], values["vlh_error_pct"], values["dvh_error_pct"]) == ("-5.00", "5.00", "-15.00")
+
+
 # -----------------------------------------------------------------------------
 # CSV check
 # -----------------------------------------------------------------------------
