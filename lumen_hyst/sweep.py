@@ -6,6 +6,7 @@ import argparse
 import csv
 import math
 import re
+import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -426,6 +427,7 @@ def sweep(args, progress):
     corner = signoff_config.corner(RECEIVER_CONFIG, args.corner)
     alphas = alpha_range(args.alpha1, args.points)
     out = Path(args.out).resolve()
+    shutil.rmtree(out / "points", ignore_errors=True)
     out.mkdir(parents=True, exist_ok=True)
 
     # square-law fits at the sweep's length, corner and temperature
