@@ -25,7 +25,7 @@ endif
 .PHONY: all setup netlist cells ci-cells characterise views signoff sweep sweep-ci test clean
 
 # Each layout is checked once, inside signoff run, as in CI
-all: ci-cells characterise signoff
+all: ci-cells characterise sweep-ci signoff
 
 setup: $(SETUP)
 

@@ -154,6 +154,8 @@ The single runs are the decks that signoff wrote for typ at 27 C, slow at 125 C 
 
 The whole of ``.ci/run`` with the ring segment, on a clean clone at commit 8f44da1 with an empty HOME and six cores, took 24.4 core-min and 468 s. Setup took 20 s, the tests 66 s, the cells 19 s, characterisation 177 s and the three sign-off runs 186 s.
 
+The sizing sweep of ``.ci/run`` was measured with ``taskset -c 0,1 /usr/bin/time make sweep-ci`` at commit 5ce947a. It fits both devices, draws three legal points, runs the kit's DRC and LVS, Magic and the DC bench on each, writes the error row of the fourth, and checks the table. It took 88 s of wall time and 2.1 core-min on two cores, two points side by side and the third alone. The full sweep of twelve points runs outside CI, and its cost is given in doc/sweep.rst (4 min 11 s and 7.9 core-min on two cores at commit d63ad2a, against a target of 10 min).
+
 3. Projection for the first release
 ===================================
 
@@ -211,9 +213,13 @@ The next table projects the first release from the counts of the plan. Items tha
      - 7 receivers times 2 corners times 3 temperatures
      - 1.1 s (measured)
      - 0.8
+   * - Sizing sweep in CI, three drawn points and one error row
+     - 1
+     - 2.1 min (measured)
+     - 2.1
    * - Total
      -
      -
-     - 44.4
+     - 46.5
 
-With the margin of one third the total is 59 core-min, or 30 min on two cores, against the 60 minute limit. The redrawing faults are costed at the bound of section 2, because signoff does not report the time of each fault copy. The ring segment's checks and its bench are costed by lane from the three-lane segment, although ring_filler and ring_tap will add cells to it, and the bench's mean is taken from ``--only spec``, which is above the 6.5 s target for a lane.
+With the margin of one third the total is 62 core-min, or 31 min on two cores, against the 60 minute limit. Compare and the CI subset of ``make corners`` are not built yet and are not in the table. The redrawing faults are costed at the bound of section 2, because signoff does not report the time of each fault copy. The ring segment's checks and its bench are costed by lane from the three-lane segment, although ring_filler and ring_tap will add cells to it, and the bench's mean is taken from ``--only spec``, which is above the 6.5 s target for a lane.

@@ -55,7 +55,7 @@ The plan was reviewed before any cell was drawn, and each finding was given a fi
      - The sweep's alpha range asks for a 0.14 um PMOS, which pmosHV silently draws at 0.30 um, and an 0.18 um NMOS, which the models do not cover. The sweep ran no DRC.
      - medium
      - The reference device keeps every width at or above 0.30 um. Sizes are checked before drawing, an illegal point is an error row, and every legal point passes DRC and LVS.
-     - The generators refuse a finger width outside 0.30 to 10 um or a length under the device minimum before drawing (tests/test_sizes.py, one case just past each limit). The sweep and its error rows are not built yet.
+     - The generators refuse a finger width outside 0.30 to 10 um or a length under the device minimum before drawing (tests/test_sizes.py, one case just past each limit). ``lumen-hyst sweep`` draws the smallest device of each point at the reference width (0.5 um by default, never under 0.30 um) and applies the generators' own size check before drawing. tests/test_sweep.py holds one legal and one illegal point, a single gate just under and just over 10 um, and a length just under the NMOS minimum, and shows with the drawing steps stubbed that an illegal point becomes an error row and is never drawn. ``.ci/run`` runs ``make sweep-ci``, whose four points hold one with a 17 um M2 as an error row, and ``lumen-hyst sweep check`` requires three drawn points and the error row. Every point of the full sweep (``taskset -c 0,1 make sweep`` at commit d63ad2a, doc/sweep.rst) is legal and passed the kit's DRC and LVS against its own CDL.
    * - R9
      - The kit's receiver and out_core drive a 1.2 V output that never crosses half of iovdd, so the extractor reports no crossing and ``compare`` fails on its first run.
      - medium
@@ -200,7 +200,7 @@ A later review of the changed plan raised R12 to R15. The next table keeps them 
      - Al-Sarawi at the paper's α2 and α3 cannot hold both input levels over the process corners.
      - high
      - st_alsarawi is sized against both extremes with α2, α3 and lengths free, and a miss would be listed.
-     - Section 3. The window is closed with M2 and M4 in an n-well on vp. ``benches/review/run_case2.sh st_alsarawi`` gives a worst V_HL of 1.940 V and a worst V_LH of 0.836 V over all five corners at 3.0 and 3.6 V. ``make corners`` itself is not written yet.
+     - Section 3. The window is closed with M2 and M4 in an n-well on vp. ``benches/review/run_case2.sh st_alsarawi`` gives a worst V_HL of 1.940 V and a worst V_LH of 0.836 V over all five corners at 3.0 and 3.6 V. The paper's α2 and α3 serve the sweep only. At the typical corner and 27 C the sweep holds both levels only for α1 from about 0.25 to 0.57 (doc/sweep.rst, commit d63ad2a), and it was not run at the other corners. ``make corners`` itself is not written yet.
    * - R14
      - The reversal bench and the fastest-edge runs had no budget row.
      - low
@@ -235,7 +235,7 @@ A third review, of the ring segment's lanes, the locked segment corners, compare
      - Compare, datasheets, a small sweep, a corners subset and a third reversal corner went into CI with no budget row.
      - high
      - CI runs compare at one point per row, and every addition to CI gets a budget row.
-     - The third reversal corner is measured in doc/budget.rst. Compare, datasheets, the sweep and ``make corners`` are not built yet and keep their target costs there.
+     - The third reversal corner and the sweep of ``.ci/run`` (2.1 core-min) are measured in doc/budget.rst. Compare, datasheets and ``make corners`` are not built yet and keep their target costs there.
    * - R18
      - The kit row's delay check against the kit's Liberty could not catch a factor of 2 on the rising edge, nor swapped edges on the sum.
      - medium

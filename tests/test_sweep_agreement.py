@@ -2,10 +2,8 @@
 # test_sweep_agreement.py    Sweep thresholds against the schematic's bench
 # =============================================================================
 #
-# The sweep measures each point on Magic's own netlist, whose ports come in
-# layout order, through the DC part of the spec bench. The drawn st_alsarawi
-# goes through the same steps here and is compared with its spec bench run on
-# the schematic netlist at tt, 3.3 V and 27 C.
+# Magic's own netlist lists the ports in layout order, so a wrong join to the
+# bench's nets would show here first.
 
 from types import SimpleNamespace
 

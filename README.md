@@ -8,12 +8,12 @@ The machine must carry the ihp-sg13g2 kit under `PDK_ROOT` and the tools xschem,
 
 | Command | Result |
 |---|---|
-| `make` | the CI flow: every cell drawn, extracted and given its LEF, characterised, then `signoff run` of every configuration, ending with the pending list and the verdict lines |
+| `make` | the CI flow: every cell drawn, extracted and given its LEF, characterised, the short sizing sweep, then `signoff run` of every configuration, ending with the pending list and the verdict lines |
 | `make test` | runs the tests |
 
 `make` checks each layout once, inside `signoff run`, as CI does. Its last lines are the verdict lines of signoff/receivers.toml, signoff/out_core.toml and signoff/ring_segment.toml, printed after the rows of signoff/pending, and it exits non-zero when any verdict is SIGNOFF FAIL or a run ends without a verdict. Its time on a clean clone with two cores is given in the next paragraph.
 
-On a clean clone at commit 5cf7c22, `taskset -c 0,1 make` with an empty HOME took 7 min 59 s of wall time and 14.9 core-min of CPU time, as `/usr/bin/time` reported it. Of the wall time, the build took 20 s, the receivers' Liberty 212 s, the edge runs 12 s and out_core's Liberty 65 s, and set-up, `signoff extract` and the two sign-off runs took the remaining 170 s. The same flow at commit 931fffa had taken 6 min 3 s and 11.2 core-min, and the CPU time grew in the same proportion as the wall time, so the difference between the two runs lies in the machine's speed at the time. The ring segment's sign-off, added since, costs about 7 core-min more (doc/budget.rst, section 2).
+On a clean clone at commit 5cf7c22, `taskset -c 0,1 make` with an empty HOME took 7 min 59 s of wall time and 14.9 core-min of CPU time, as `/usr/bin/time` reported it. Of the wall time, the build took 20 s, the receivers' Liberty 212 s, the edge runs 12 s and out_core's Liberty 65 s, and set-up, `signoff extract` and the two sign-off runs took the remaining 170 s. The same flow at commit 931fffa had taken 6 min 3 s and 11.2 core-min, and the CPU time grew in the same proportion as the wall time, so the difference between the two runs lies in the machine's speed at the time. The ring segment's sign-off and the short sizing sweep, added since, cost about 7 and 2 core-min more (doc/budget.rst, section 2).
 
 Other targets are listed in the next table.
 
@@ -26,8 +26,10 @@ Other targets are listed in the next table.
 | `make characterise` | `signoff extract` of both configurations, Liberty of the receivers, the fastest receiver edges into out_core, then Liberty of out_core, all at both CI corners in build/lib/, and Verilog in build/verilog/ |
 | `make views` | replaces lef/, lib/ and verilog/ by their twins in build/ for a deliberate commit, once every twin is complete |
 | `make signoff` | `signoff run` of signoff/receivers.toml, signoff/out_core.toml and signoff/ring_segment.toml, the pending list, then the verdict lines |
+| `make sweep` | the Al-Sarawi sizing sweep over the paper's α1 range, outside CI (section 8) |
+| `make sweep-ci` | the short sweep of `.ci/run`, four points with one past the finger limit, and the check of its table |
 
-The same steps are available as `lumen-hyst netlist`, `lumen-hyst build CELL [--views-only | --gds-only]`, `lumen-hyst characterise [--config FILE]`, `lumen-hyst edges` and `lumen-hyst views`. Every output goes under build/, which is never committed.
+The same steps are available as `lumen-hyst netlist`, `lumen-hyst build CELL [--views-only | --gds-only]`, `lumen-hyst characterise [--config FILE]`, `lumen-hyst edges`, `lumen-hyst views`, `lumen-hyst fit` and `lumen-hyst sweep`. Every output goes under build/, which is never committed.
 
 One job count serves every parallel step. `make JOBS=N` passes `--jobs N` to build, characterise and edges, and JOBS and `--jobs` default to the cores that the process may use (`nproc`, which follows `taskset`). A count of 0, a negative count or a non-number is refused. build runs up to N cells side by side and gives the kit's DRC of each its share of N as the thread count (`--mp`). Each layout is drawn with a temporary folder of its own, because the kit's PCell library writes and deletes a file of a fixed name in that folder as it loads. characterise and edges run N ngspice processes, each in a run folder of its own with one thread.
 
@@ -73,7 +75,7 @@ A new receiver is listed once, in the cell list of signoff/receivers.toml, which
 
 ## 4. Spec benches
 
-Each receiver has one spec bench, benches/CELL.sp, a plain ngspice deck that `signoff run` simulates on the netlist of `signoff extract` at both CI corners and at -40, 27 and 125 C. The deck holds the cell's instance and includes benches/receiver.inc, which is the same for every receiver. It supplies iovdd from the corner's vdd and vdd from vcore, loads Y with 100 fF and writes its sweeps and operating points into its run folder. The direction of the 10 uA load is chosen from the output's level with A low, so that the load opposes each state of an inverting and of a non-inverting cell. The post script, `python3 -m lumen_hyst.benches CELL`, computes the figures in the next table from those files and checks them against the sense of the cell.
+Each receiver has one spec bench, benches/CELL.sp, a plain ngspice deck that `signoff run` simulates on the netlist of `signoff extract` at both CI corners and at -40, 27 and 125 C. The deck holds the cell's instance and includes benches/receiver.inc, which is the same for every receiver and takes its supplies, load, operating points and DC sweeps from benches/receiver_dc.inc. It supplies iovdd from the corner's vdd and vdd from vcore, loads Y with 100 fF and writes its sweeps and operating points into its run folder. The direction of the 10 uA load is chosen from the output's level with A low, so that the load opposes each state of an inverting and of a non-inverting cell. The post script, `python3 -m lumen_hyst.benches CELL`, computes the figures in the next table from those files and checks them against the sense of the cell.
 
 | Figure | Measurement |
 |---|---|
@@ -205,6 +207,18 @@ Every receiver jumps through half of iovdd, where out_core's first stage switche
 
 A new receiver adds its lane to schem/ring_segment.sch, its pad and core nets, its lane_drive instance and its name in the lanes list of benches/ring_segment.sp, and its name in the post command of signoff/ring_segment.toml. tests/test_ring_segment.py and tests/test_kit_subckt.py hold each of these lists to the receivers of signoff/receivers.toml.
 
-## 8. Checks left to other levels
+## 8. Hand equations and the sizing sweep
+
+lumen_hyst/equations.py holds the hand equations of the paper "Accurate Analysis and Design of Integrated Single Input Schmitt Trigger Circuits": (7) for the Dokic N-type, (23), (25) and (27) for the Dokic CMOS-type (Section 2.1) and (44) and (48) for Al-Sarawi (Section 2.4). Each returns its thresholds by the direction of the input, as the extractor names them, and takes every threshold voltage at V_th0, each body on its source, as the paper's derivations do. An α that is not positive, a threshold at or above the supply and a result outside the supply are errors. The errors of the equations against extracted thresholds are reported and gate nothing.
+
+`lumen-hyst fit DEVICE --length L (--process P | --corner NAME) [--temp T]` fits the square law of the paper's Section 2 to one sg13_hv_nmos or sg13_hv_pmos device in ngspice, 10 um wide by default. The device is diode-connected, its source is stepped to V_SB of 0, 0.3, 0.6 and 0.9 V and |V_GS| is swept to 2.4 V, so that no two terminals are more than 3.3 V apart. For each V_SB, sqrt(I_D) is fitted over 0.2 to 1.0 V of overdrive above a first threshold taken at its steepest slope. KP comes from the sweep at V_SB = 0, and V_th0 and ψ from a straight line of the thresholds against V_SB.
+
+`lumen-hyst sweep st_alsarawi --alpha1 A:B --alpha2 X --alpha3 Y [--corner typ] [--temp 27] [--points 12] [--width 0.5] [--length 0.45]` sizes the Al-Sarawi trigger at each point from the α values and the fitted KP ratio, with M1 = M3, M2 = M4 and one length for every device. The smallest device of each point is drawn at the reference width (0.5 um by default, never under 0.30 um), so that no width falls under the PCells' least finger. M5 and M6 are split into fingers of at most 10 um, and M1 to M4 have one gate each in the generator's floorplan. Before drawing, every finger width is checked against 0.30 to 10 um and every length against the device minimum with the generators' own check (layout/cdl.py). An illegal point is written as an error row with its reason and is never drawn. A legal point writes its own CDL, is drawn by layout/st_alsarawi.py, passes the kit's DRC (without the density rules, as in the build) and LVS against that CDL, is extracted with Magic and runs benches/receiver_dc.inc, the DC part of the spec bench. The command prints each point's α1, widths, V_HL, V_LH, ΔV_H and V_HO beside the values of (44) and (48) and their errors, and writes build/sweep/st_alsarawi.csv and a plot of both thresholds and both hand curves against α1, build/sweep/st_alsarawi.png. It exits non-zero when a legal point fails a step.
+
+Magic's own netlist differs from signoff's in two ways that the sweep undoes before simulating. Magic notes a capacitor to a floating node with a trailing `**FLOATING`, which ngspice refuses, and it writes the iovss to vss tie as a zero-ohm resistor, on which ngspice stalls, so that tie becomes 1 mOhm. Its ports come in layout order, so the sweep joins them to the nets of the spec bench's Xdut line by name. tests/test_sweep_agreement.py runs the drawn st_alsarawi through the sweep's own steps and finds the same thresholds as its spec bench on the schematic netlist (1.7413 and 0.9616 V at tt, 3.3 V and 27 C). Each point also reads the body of M2 and M4 from its extracted netlist: in every point both sit in an n-well of their own on vp, as in the drawn cell.
+
+`.ci/run` runs `make sweep-ci`: four points from α1 = 0.2 to 3.0, of which the last needs a 17 um M2 and is an error row, and `lumen-hyst sweep check` then requires three drawn rows with their thresholds and M2 and M4 on vp, one illegal row with its reason, and no failed row. The full sweep over the paper's range, its figures and its cost are given in doc/sweep.rst.
+
+## 9. Checks left to other levels
 
 The interactive build runs the kit's DRC without its density rules, as `signoff run` does for cells. A lone 20 by 180 um cell cannot meet the minimum metal and active densities (M1.j, M2.j, M3.k, M4.k, M5.k, TM1.d, AFil.g, GFil.g fail on st_conventional), which are met by the fill of the assembled ring and core. Antenna rules are not run, as in `signoff run`.
