@@ -35,7 +35,7 @@ The sizing takes the KP ratio of the two devices from ``lumen-hyst fit``, which 
      - 0.599
      - 0.372
 
-The KP ratio is 0.263, so a given α1 asks for a PMOS 3.8 times as wide relative to its NMOS as α1² alone. tests/test_fit.py simulates each device once more at |V_GS| = 1.55 V and V_SB = 0.6 V with its drain at the far rail, a bias outside the fitted table, and the fit predicts the current within 8.4 % for the NMOS and 0.5 % for the PMOS. The NMOS miss is mostly channel-length modulation, which the square law leaves out.
+The KP ratio is 0.263, so a given α1 asks for a PMOS 3.8 times as wide relative to its NMOS as α1² alone. ``benches/review/run_case6.sh``, which the schematic of st_alsarawi quotes, reads 0.395 instead, because it takes the slope of sqrt(I_D) between |V_GS| of 1.5 and 2.0 V with the drain at 3.3 V, further above threshold than the fit's window. By the fit, the drawn cell's α1 is 0.363 rather than the 0.444 that its schematic states. tests/test_fit.py simulates each device once more at |V_GS| = 1.55 V and V_SB = 0.6 V with its drain at the far rail, a bias outside the fitted table, and the fit predicts the current within 8.4 % for the NMOS and 0.5 % for the PMOS. The NMOS miss is mostly channel-length modulation, which the square law leaves out.
 
 3. Results
 ==========
