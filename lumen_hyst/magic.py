@@ -11,6 +11,7 @@ from pathlib import Path
 
 from lumen_hyst import BUILD
 from lumen_hyst.kit import KitError, tech_dir
+from lumen_hyst.netlist import logical_lines
 
 MAGIC = "magic"
 RC_FILE = "ihp-sg13g2.magicrc"
@@ -157,7 +158,7 @@ def simulation_netlist(text):
 
 def subckt_ports(text, cell):
     """Port order of the cell's .subckt, which Magic sets from the layout."""
-    for line in text.splitlines():
+    for line in logical_lines(text):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             return words[2:]

@@ -77,3 +77,8 @@ def test_ports_in_layout_order():
     assert subckt_ports(text, "st_strip") == ["A", "Y", "iovss", "iovdd"]
     with pytest.raises(MagicError, match="no .subckt st_none"):
         subckt_ports(text, "st_none")
+
+
+def test_ports_continued_on_a_second_line():
+    text = ".subckt st_strip A Y\n+ iovss iovdd\n.ends\n"
+    assert subckt_ports(text, "st_strip") == ["A", "Y", "iovss", "iovdd"]
