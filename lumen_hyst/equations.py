@@ -1,9 +1,9 @@
 # =============================================================================
-# equations.py    Hand threshold equations for Dokic and Al-Sarawi
+# equations.py    Hand threshold equations for Dokic, Steyaert and Al-Sarawi
 # =============================================================================
 #
 # Equations from "Accurate Analysis and Design of Integrated Single Input
-# Schmitt Trigger Circuits", Sections 2.1 and 2.4. Like the paper's
+# Schmitt Trigger Circuits", Sections 2.1, 2.2 and 2.4. Like the paper's
 # derivations they hold every device at its V_th0: psi = 0, each body on its
 # source. V_thp0 is always a magnitude.
 
@@ -104,6 +104,47 @@ def dokic_cmos_hysteresis(vdd, vthn0, vthp0, alpha1, alpha2, alpha3):
                  {"alpha1": alpha1, "alpha2": alpha2, "alpha3": alpha3})
     dvh = (alpha2 * (vdd - vthn0) / (1 + alpha3) + (vdd - vthp0) / (1 + alpha1)) / (1 + alpha2)
     return within_supply("(27)", "dV_H", dvh, vdd)
+
+
+# -----------------------------------------------------------------------------
+# Steyaert
+# -----------------------------------------------------------------------------
+
+def steyaert(vdd, vthn0, vthp0, alpha1, alpha2):
+    """V_HL by (28), V_LH by (30).
+
+    The cell does not invert, so the paper names its two points by the output
+    and calls them the other way round.
+    """
+    where = "(28)/(30)"
+    check_inputs(where, vdd, {"V_thn0": vthn0, "|V_thp0|": vthp0},
+                 {"alpha1": alpha1, "alpha2": alpha2})
+
+    vhl = (alpha1 * (vdd - vthp0) + vthn0) / (1 + alpha1)
+
+    # The paper prints (30) as V_HLA (1 + sqrt(1 - V_HLB / V_HLA)), which mixes
+    # volts with square volts, and whose root lies above V_DD - |V_thp0| for
+    # alpha1 > 1. This is the root of the M1, M2 and M5 balance behind (32) at
+    # which M1 and M2 both conduct, written without the pole at alpha1 = 1.
+    # V_thm0 of (32) is V_thn0, the threshold of M1. Squares are written as
+    # products, so that a huge alpha gives inf and not OverflowError.
+    top = vdd - vthp0
+    ratio = alpha1 * alpha1
+    feedback = alpha2 * alpha2 * (vdd - vthn0) * (vdd - vthn0)
+    discriminant = ratio * (top - vthn0) * (top - vthn0) + (ratio - 1) * feedback
+    if not discriminant >= 0:
+        raise EquationError(f"(30): M5 outweighs M2 at every input "
+                            f"(discriminant {discriminant:.6g} V^2)")
+    denominator = ratio * top - vthn0 + math.sqrt(discriminant)
+    vlh = math.nan
+    if denominator > 0:
+        vlh = (ratio * top * top - vthn0 * vthn0 - feedback) / denominator
+    if not vthn0 < vlh < top:
+        raise EquationError(f"(30): V_LH = {vlh:.6g} V is not between V_thn0 = {vthn0:g} V "
+                            f"and V_DD - |V_thp0| = {top:g} V, where M1 and M2 both conduct")
+
+    return Thresholds(vhl=within_supply("(28)", "V_HL", vhl, vdd),
+                      vlh=within_supply("(30)", "V_LH", vlh, vdd))
 
 
 # -----------------------------------------------------------------------------

@@ -7,7 +7,7 @@ import math
 import pytest
 
 from lumen_hyst.equations import (EquationError, alpha, alsarawi, dokic_cmos,
-                                  dokic_cmos_hysteresis, dokic_n_vthnx, series_beta)
+                                  dokic_cmos_hysteresis, dokic_n_vthnx, series_beta, steyaert)
 
 # Table 1 thresholds at the 3.3 V supply
 VDD, VTHN0, VTHP0 = 3.3, 0.50, 0.65
@@ -63,6 +63,97 @@ def test_equation_27():
 def test_equation_27_is_25_minus_23(alphas):
     found = dokic_cmos(VDD, VTHN0, VTHP0, *alphas)
     assert dokic_cmos_hysteresis(VDD, VTHN0, VTHP0, *alphas) == pytest.approx(found.dvh)
+
+
+# Steyaert, whose points the paper names the other way round
+
+STEYAERT = {
+    # (28): (2 * 2.65 + 0.5) / 3 = 5.8 / 3
+    # (30): 4 (2.65 - x)^2 = (x - 0.5)^2 + 0.25 * 2.8^2, or 3 x^2 - 20.2 x + 27.35 = 0
+    2.0: (5.8 / 3, (20.2 - math.sqrt(20.2 ** 2 - 12 * 27.35)) / 6),
+    # (28): (0.5 * 2.65 + 0.5) / 1.5 = 1.825 / 1.5
+    # (30): 0.25 (2.65 - x)^2 = (x - 0.5)^2 + 0.49, or 0.75 x^2 + 0.325 x - 1.015625 = 0
+    0.5: (1.825 / 1.5, (-0.325 + math.sqrt(0.325 ** 2 + 3 * 1.015625)) / 1.5),
+}
+
+
+def test_equations_28_and_30():
+    found = steyaert(VDD, VTHN0, VTHP0, 2.0, math.sqrt(0.5))
+    assert found.vhl == pytest.approx(5.8 / 3)
+    # (30): 4 (2.65 - x)^2 = (x - 0.5)^2 + 0.5 * 2.8^2, or 3 x^2 - 20.2 x + 23.92 = 0,
+    # with roots 5.2 and 23 / 15, the second between V_thn0 and V_DD - |V_thp0|
+    assert found.vlh == pytest.approx(23 / 15)
+
+
+@pytest.mark.parametrize("order", [(2.0, 0.5), (0.5, 2.0)])
+def test_equations_28_and_30_in_both_orders(order):
+    found = [steyaert(VDD, VTHN0, VTHP0, alpha1, 0.25) for alpha1 in order]
+    for alpha1, thresholds in zip(order, found):
+        assert (thresholds.vhl, thresholds.vlh) == pytest.approx(STEYAERT[alpha1])
+
+
+def test_equation_30_has_no_pole_at_alpha1_of_one():
+    # (2.65 - x)^2 = (x - 0.5)^2 + (0.3 * 2.8)^2 is linear in x, with root
+    # x = (2.65 + 0.5) / 2 - 0.84^2 / (2 * 2.15)
+    found = steyaert(VDD, VTHN0, VTHP0, 1.0, 0.3)
+    assert found.vhl == pytest.approx(1.575)
+    assert found.vlh == pytest.approx(1.575 - 0.84 ** 2 / 4.3)
+    for alpha1 in (1 - 1e-9, 1 + 1e-9):
+        assert steyaert(VDD, VTHN0, VTHP0, alpha1, 0.3).vlh == pytest.approx(found.vlh)
+
+
+@pytest.mark.parametrize("alpha1", [0.3, 0.7, 1.0, 1.5, 3.0, 6.0])
+@pytest.mark.parametrize("share", [0.1, 0.5, 0.9])
+def test_equation_30_meets_its_current_balance_below_28(alpha1, share):
+    # alpha2 as a share of its largest value, where M1 just conducts at V_LH
+    alpha2 = share * alpha1 * 2.15 / 2.8
+    found = steyaert(VDD, VTHN0, VTHP0, alpha1, alpha2)
+    x = found.vlh
+    pull_up = alpha1 ** 2 * (VDD - VTHP0 - x) ** 2
+    assert pull_up == pytest.approx((x - VTHN0) ** 2 + alpha2 ** 2 * (VDD - VTHN0) ** 2)
+    assert VTHN0 < found.vlh < found.vhl < VDD - VTHP0
+
+
+def test_equation_30_without_m5_is_equation_28():
+    for alpha1 in (0.5, 1.0, 2.0):
+        found = steyaert(VDD, VTHN0, VTHP0, alpha1, 1e-9)
+        assert found.vlh == pytest.approx(found.vhl)
+
+
+@pytest.mark.parametrize("alpha1", [2.0, 0.5])
+def test_equation_30_at_the_threshold_of_m1(alpha1):
+    # M1 just conducts at V_LH when alpha2 (V_DD - V_thn0) = alpha1 (V_DD - |V_thp0| - V_thn0)
+    limit = alpha1 * 2.15 / 2.8
+    assert steyaert(VDD, VTHN0, VTHP0, alpha1, limit * (1 - 1e-6)).vlh == pytest.approx(VTHN0, abs=1e-4)
+    with pytest.raises(EquationError, match=r"\(30\): V_LH = .* is not between V_thn0 = 0.5 V"):
+        steyaert(VDD, VTHN0, VTHP0, alpha1, limit * (1 + 1e-6))
+
+
+def test_equation_30_with_m5_outweighing_m2_fails():
+    # 0.25 * 2.15^2 - 0.75 * (0.5 * 2.8)^2 < 0
+    with pytest.raises(EquationError, match=r"\(30\): M5 outweighs M2"):
+        steyaert(VDD, VTHN0, VTHP0, 0.5, 0.5)
+
+
+def test_equation_30_with_no_room_between_thresholds_fails():
+    # V_DD - |V_thp0| = 0.5 V lies below V_thn0 = 0.6 V
+    with pytest.raises(EquationError, match=r"\(30\): V_LH = .* V_DD - \|V_thp0\| = 0.5 V"):
+        steyaert(1.0, 0.6, 0.5, 2.0, 0.1)
+
+
+@pytest.mark.parametrize("bad", [0.0, -2.0, math.nan, math.inf])
+@pytest.mark.parametrize("position", [0, 1])
+def test_meaningless_steyaert_alpha_fails(position, bad):
+    alphas = [2.0, 0.25]
+    alphas[position] = bad
+    with pytest.raises(EquationError, match=r"\(28\)/\(30\): alpha\d = .* not a positive finite"):
+        steyaert(VDD, VTHN0, VTHP0, *alphas)
+
+
+@pytest.mark.parametrize("alphas", [(1e200, 1.0), (1.0, 1e200), (1e200, 1e200)])
+def test_overflowing_steyaert_alpha_fails(alphas):
+    with pytest.raises(EquationError, match=r"\(30\)"):
+        steyaert(VDD, VTHN0, VTHP0, *alphas)
 
 
 # Al-Sarawi, alpha2 = 1.41 and alpha3 = 2 as in the paper's Section 3.4
