@@ -22,10 +22,11 @@ ifeq ($(shell echo '$(JOBS)' | grep -xE '[1-9][0-9]*'),)
 $(error JOBS must be a whole number of 1 or more, not '$(JOBS)')
 endif
 
-.PHONY: all setup netlist cells ci-cells characterise views signoff sweep sweep-ci test clean
+.PHONY: all setup netlist cells ci-cells characterise views signoff sweep sweep-ci compare compare-ci \
+        datasheets test clean
 
 # Each layout is checked once, inside signoff run, as in CI
-all: ci-cells characterise sweep-ci signoff
+all: ci-cells characterise sweep-ci compare-ci signoff
 
 setup: $(SETUP)
 
@@ -69,6 +70,19 @@ sweep: $(SETUP)
 sweep-ci: $(SETUP)
 	$(LUMEN) sweep st_alsarawi --alpha1 0.2:3.0 $(SWEEP_ALPHAS) --points 4 --jobs $(JOBS) --out build/sweep/ci
 	$(LUMEN) sweep check build/sweep/ci/st_alsarawi.csv --drawn 3 --illegal 1
+
+# Full comparison table outside CI; it feeds the datasheets
+compare: $(SETUP)
+	$(LUMEN) compare --corners typ,slow --temps -40,27,125 --runs 10 --jobs $(JOBS)
+
+# One point per row, then the datasheets' typ and 27 C figures against it
+compare-ci: $(SETUP)
+	$(LUMEN) compare --corners typ --temps 27 --runs 6 --jobs $(JOBS) --out build/compare/ci
+	$(LUMEN) datasheet check build/compare/ci/compare.csv
+
+# From the full table and the last sign-off run
+datasheets: $(SETUP)
+	$(LUMEN) datasheet $(shell python3 -m lumen_hyst.cells --drawn)
 
 test: $(SETUP)
 	$(PYTHON) -m pytest -q

@@ -119,8 +119,9 @@ def cell(name):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
     try:
-        print(" ".join(built()))
+        print(" ".join(drawn() if argv == ["--drawn"] else built()))
     except CellError as error:
         print(f"cells: {error}", file=sys.stderr)
         return 1

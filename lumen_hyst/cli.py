@@ -12,6 +12,8 @@ COMMANDS = {
     "views": "lumen_hyst.views",
     "fit": "lumen_hyst.fit",
     "sweep": "lumen_hyst.sweep",
+    "datasheet": "lumen_hyst.datasheet",
+    "compare": "lumen_hyst.compare",
 }
 
 

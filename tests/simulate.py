@@ -7,6 +7,8 @@ import re
 import subprocess
 
 from lumen_hyst import ROOT
+from lumen_hyst import magic
+from lumen_hyst.build import step_layout
 from lumen_hyst.kit import tech_dir
 from lumen_hyst.netlist import netlist_cell, simulation_netlist
 
@@ -44,3 +46,35 @@ def printed(output, name):
     match = re.search(rf"^{name}\s*=\s*(\S+)", output, re.M)
     assert match, f"{name} not printed:\n{output}"
     return float(match.group(1))
+
+
+def extracted_cell(folder, cell, ports):
+    """The cell drawn and extracted by Magic, inside a subcircuit of the given port order.
+
+    Magic lists the ports in layout order, so its subcircuit is renamed and
+    instanced by its port names in a subcircuit of the same name as the cell.
+    """
+    cdl = netlist_cell(ROOT / "schem" / f"{cell}.sch", folder / "cdl")
+    gds = step_layout(cell, cdl, folder / f"{cell}.gds", folder)
+    extracted = magic.extract(gds, cell, folder / f"{cell}.magic.spice", folder / "magic")
+    text = magic.simulation_netlist(extracted.read_text())
+    layout_ports = magic.subckt_ports(text, cell)
+    assert sorted(layout_ports) == sorted(ports), f"{cell}: Magic gives ports {layout_ports}, not {ports}"
+
+    # Signoff's extraction gives every device pre_layout=0. Without it the kit's
+    # models add their own fringe and overlap estimate to the extracted capacitance.
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if (len(fields) > 5 and fields[0][0] in "Xx" and fields[5].startswith("sg13_")
+                and not any(field.startswith("pre_layout=") for field in fields)):
+            line += " pre_layout=0"
+        lines.append(line)
+
+    inner = f"{cell}_layout"
+    text = re.sub(rf"^\.subckt\s+{re.escape(cell)}(?=\s)", f".subckt {inner}", "\n".join(lines),
+                  count=1, flags=re.M | re.I)
+    wrapper = [f".subckt {cell} {' '.join(ports)}", f"Xlayout {' '.join(layout_ports)} {inner}", f".ends {cell}"]
+    path = folder / f"{cell}.spice"
+    path.write_text(text + "\n" + "\n".join(wrapper) + "\n")
+    return path

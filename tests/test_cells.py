@@ -19,6 +19,13 @@ def test_segment_is_built_after_the_cells_it_places():
     assert cells.built() == cells.drawn() + ["ring_segment"]
 
 
+def test_drawn_cells_leave_out_the_segment(capsys):
+    assert cells.main(["--drawn"]) == 0
+    assert capsys.readouterr().out.split() == cells.drawn()
+    assert cells.main([]) == 0
+    assert capsys.readouterr().out.split() == cells.built()
+
+
 def test_every_cell_has_a_schematic_and_a_generator():
     for name in cells.built():
         assert (ROOT / "schem" / f"{name}.sch").is_file()

@@ -8,7 +8,7 @@ The machine must carry the ihp-sg13g2 kit under `PDK_ROOT` and the tools xschem,
 
 | Command | Result |
 |---|---|
-| `make` | the CI flow: every cell drawn, extracted and given its LEF, characterised, the short sizing sweep, then `signoff run` of every configuration, ending with the pending list and the verdict lines |
+| `make` | the CI flow: every cell drawn, extracted and given its LEF, characterised, the short sizing sweep, the comparison at typ and 27 C with the datasheet check, then `signoff run` of every configuration, ending with the pending list and the verdict lines |
 | `make test` | runs the tests |
 
 `make` checks each layout once, inside `signoff run`, as CI does. Its last lines are the verdict lines of signoff/receivers.toml, signoff/out_core.toml and signoff/ring_segment.toml, printed after the rows of signoff/pending, and it exits non-zero when any verdict is SIGNOFF FAIL or a run ends without a verdict. Its time on a clean clone with two cores is given in the next paragraph.
@@ -28,8 +28,11 @@ Other targets are listed in the next table.
 | `make signoff` | `signoff run` of signoff/receivers.toml, signoff/out_core.toml and signoff/ring_segment.toml, the pending list, then the verdict lines |
 | `make sweep` | the Al-Sarawi sizing sweep over the paper's α1 range, outside CI (section 8) |
 | `make sweep-ci` | the short sweep of `.ci/run`, four points with one past the finger limit, and the check of its table |
+| `make compare` | the full comparison table at typ and slow, -40, 27 and 125 C, outside CI (section 9) |
+| `make compare-ci` | the comparison at typ and 27 C, as in `.ci/run`, and the check of the datasheets against it |
+| `make datasheets` | doc/datasheets/ from the full comparison and the last sign-off reports |
 
-The same steps are available as `lumen-hyst netlist`, `lumen-hyst build CELL [--views-only | --gds-only]`, `lumen-hyst characterise [--config FILE]`, `lumen-hyst edges`, `lumen-hyst views`, `lumen-hyst fit` and `lumen-hyst sweep`. Every output goes under build/, which is never committed.
+The same steps are available as `lumen-hyst netlist`, `lumen-hyst build CELL [--views-only | --gds-only]`, `lumen-hyst characterise [--config FILE]`, `lumen-hyst edges`, `lumen-hyst views`, `lumen-hyst fit`, `lumen-hyst sweep`, `lumen-hyst compare` and `lumen-hyst datasheet`. Every output goes under build/, which is never committed.
 
 One job count serves every parallel step. `make JOBS=N` passes `--jobs N` to build, characterise and edges, and JOBS and `--jobs` default to the cores that the process may use (`nproc`, which follows `taskset`). A count of 0, a negative count or a non-number is refused. build runs up to N cells side by side and gives the kit's DRC of each its share of N as the thread count (`--mp`). Each layout is drawn with a temporary folder of its own, because the kit's PCell library writes and deletes a file of a fixed name in that folder as it loads. characterise and edges run N ngspice processes, each in a run folder of its own with one thread.
 
@@ -219,6 +222,37 @@ Magic's own netlist differs from signoff's in two ways that the sweep undoes bef
 
 `.ci/run` runs `make sweep-ci`: four points from α1 = 0.2 to 3.0, of which the last needs a 17 um M2 and is an error row, and `lumen-hyst sweep check` then requires three drawn rows with their thresholds and M2 and M4 on vp, one illegal row with its reason, and no failed row. The full sweep over the paper's range, its figures and its cost are given in doc/sweep.rst.
 
-## 9. Checks left to other levels
+## 9. Comparison and datasheets
+
+`lumen-hyst compare [--corners typ,slow] [--temps -40,27,125] [--runs 10]` answers the client's question in one table. It has a row for each receiver alone, a row for each receiver followed by out_core (pad to core), and a row for the kit's receiver, the four transistors of sg13g2_LevelDown read from the kit's SPICE netlist under PDK_ROOT when the command runs. The receivers and out_core are simulated on the netlists that `signoff extract` writes (build/extracted/). The kit row leaves out the kit's secondary protection, because ngspice stalls on the first input edge with its dantenna and dpantenna diodes in the circuit, and that reason is printed beside the row. Its DC threshold does not depend on the protection, whose series resistor carries only diode leakage. Each point is one row at one corner and temperature, and its figures are listed in the next table. The output of a receiver alone is referred to iovdd, and the outputs of the pad-to-core rows and of the kit row to vdd.
+
+| Figure | Definition |
+|---|---|
+| vhl, vlh, dvh, vho | bidirectional DC sweep of A in 1 mV steps, as in the spec benches |
+| area_um2, wl_um2 | bounding box of the cell's own devices with their wells and taps, template bands excluded, and the sum of W times L |
+| power_uw | average power from iovdd and vdd over two periods of a 10 MHz square input with 1 ns edges, 100 fF load |
+| t_rise_ns, t_fall_ns | 50 % of A to 50 % of the output, to the rising and to the falling output edge, in the same run |
+| i_peak_ua | largest supply current during a 100 us ramp of A up and down, less the current that charges the load |
+| max_rate_mhz | highest frequency of a full-swing square input with 1 ns edges at which every output half-period reaches within 10 % of each rail and the duty stays within 40 to 60 %, by a log bisection of a fixed number of runs between 1 and 500 MHz (rate_fail_mhz is the lowest that failed) |
+| fom_area, fom_wl | 10000 ΔV_H / (area power (t_rise + t_fall)) in V, um², uW and ns, equation (51) of the paper, with each area |
+| hand_* | thresholds of (23) and (25) for st_conventional, (28) and (30) for st_steyaert and (44) and (48) for st_alsarawi at the fitted KP and V_th0 of the corner and temperature, and their errors against the extracted ones |
+| kit_*_ratio | power, t_rise + t_fall and max_rate of a pad-to-core row over those of the kit row, both of which drive their load at 1.2 V |
+
+The command writes build/compare/compare.csv, the same table in reStructuredText (compare.rst), run.json with the command and the commit, and three plots: the thresholds against temperature with the LVCMOS input levels, the figure of merit of each receiver, and the ratios of the pad-to-core rows against the kit. It prints a line for each row, corner and step, shares the job count between runs, one folder and one ngspice thread each, and exits non-zero when a point fails. A failed point keeps its reason in the error column.
+
+`lumen-hyst datasheet CELL` writes doc/datasheets/CELL.rst from build/compare/compare.csv and the last `signoff run` of its configuration (its report.json and the figures of each bench run beside it), and draws the cell's thresholds against temperature beside it. The datasheets are generated files and are committed with their generator. `lumen-hyst datasheet check CSV` compares every datasheet's typ and 27 C figures with a compare table. `make compare` runs the full table outside CI, and `make datasheets` writes the datasheets from it. `.ci/run` runs `make compare-ci`, which runs compare at typ and 27 C with six bisection runs into build/compare/ci/ and checks the datasheets against it. The ranking of the receivers from the full table is in doc/study.rst.
+
+Each kind of compare figure that signoff does not simulate again is compared once with a second source in tests/test_compare_agreement.py and tests/test_area.py. The table below lists them, each at typ and 27 C.
+
+| Figure | Second source |
+|---|---|
+| kit row t_fall | the kit's Liberty of sg13g2_IOPadIn, pad to p2c cell_fall at 0.8 ns and 100 fF, within 10 %. The rising edge is left out, because the kit's threshold is passed before 50 % of the input, so it simulates near zero against a near-constant 0.14 ns in the Liberty |
+| t_rise, t_fall of st_conventional | its own Liberty at 0.8 ns and 100 fF, within 10 %, on a layout drawn and extracted by the test |
+| power of st_conventional with out_core | a hand sum of C V² f over its nets and the crowbar charge of both stages, within 35 % |
+| i_peak of st_conventional | the largest supply current of the DC sweep, within 10 % |
+| max_rate of the kit row | its duty limit 0.1 / (t_fall - t_rise), inside the bisection's bracket within 5 % |
+| area of st_conventional | the box from its generator's floorplan values and device sizes, within 10 % |
+
+## 10. Checks left to other levels
 
 The interactive build runs the kit's DRC without its density rules, as `signoff run` does for cells. A lone 20 by 180 um cell cannot meet the minimum metal and active densities (M1.j, M2.j, M3.k, M4.k, M5.k, TM1.d, AFil.g, GFil.g fail on st_conventional), which are met by the fill of the assembled ring and core. Antenna rules are not run, as in `signoff run`.
