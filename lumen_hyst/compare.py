@@ -560,8 +560,15 @@ def compare(args, progress):
     return points
 
 
-def main(argv=None):
-    argv = list(sys.argv[1:] if argv is None else argv)
+def parse(argv):
+    # argparse takes "-40,27,125" for an option, so the list is joined to its flag
+    joined = []
+    for word in argv:
+        if joined and joined[-1] == "--temps":
+            joined[-1] = f"--temps={word}"
+        else:
+            joined.append(word)
+
     parser = argparse.ArgumentParser(prog="lumen-hyst compare",
                                      description="every receiver, each followed by out_core, and the "
                                                  "kit's receiver, from extracted netlists")
@@ -571,8 +578,14 @@ def main(argv=None):
     parser.add_argument("--rows", nargs="+", default=None, help="only these rows")
     parser.add_argument("--out", type=Path, default=OUT)
     job_option.add_argument(parser)
-    args = parser.parse_args(argv)
+    args = parser.parse_args(joined)
     args.command = shlex.join(["lumen-hyst", "compare", *argv])
+    return args
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    args = parse(argv)
 
     progress = Progress("compare")
     try:

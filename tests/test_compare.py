@@ -195,6 +195,22 @@ def test_reference_table_lists_each_point():
     assert lines[4].startswith("kit_leveldown")
 
 
+# Command line
+
+def test_negative_temperatures_follow_their_flag():
+    args = compare.parse(["--corners", "typ,slow", "--temps", "-40,27,125", "--runs", "6"])
+    assert args.corners == ["typ", "slow"]
+    assert args.temps == [-40.0, 27.0, 125.0]
+    assert args.runs == 6
+    assert args.command == "lumen-hyst compare --corners typ,slow --temps -40,27,125 --runs 6"
+    assert compare.parse(["--temps=-40"]).temps == [-40.0]
+
+
+def test_garbled_temperatures_fail():
+    with pytest.raises(SystemExit):
+        compare.parse(["--temps", "-40,hot"])
+
+
 # The kit's 1.2 V output against its 3.3 V input, review R9
 
 def test_thresholds_of_a_core_output_refer_to_the_core_supply():
