@@ -85,6 +85,7 @@ class Point:
     temp: float
     figures: dict = field(default_factory=dict)
     hand: object = None
+    note: str = ""
     error: str = ""
 
     @property
@@ -369,9 +370,16 @@ FAILURES = (CompareError, SpiceError, WaveformError, ThresholdError, rate.RateEr
 
 def run_hand(point, laws, progress):
     try:
-        point.hand = reported(progress, point.label, "hand", hand_values, point, laws)
+        point.hand = hand_values(point, laws)
+    except hand.NoHandValue as error:
+        point.note = f"No hand value: {error}."
+        progress(point.label, "hand", "none", str(error))
+        return
     except FAILURES as error:
         point.error = str(error)
+        progress(point.label, "hand", "failed")
+        return
+    progress(point.label, "hand", "done")
 
 
 def run_point(point, netlists, workers, runs, progress):
@@ -449,7 +457,7 @@ def table_rows(points):
             "corner": point.corner.name, "process": point.corner.process,
             "iovdd": point.iovdd, "vdd": point.vdd, "temp": point.temp,
             "reference": point.row.reference,
-            "note": KIT_NOTE if point.row.kind == "kit" else "",
+            "note": KIT_NOTE if point.row.kind == "kit" else point.note,
             "error": point.error,
             **point.figures,
         }

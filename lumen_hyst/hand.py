@@ -31,6 +31,10 @@ class HandError(Exception):
     pass
 
 
+class NoHandValue(HandError):
+    """The equations hold no valid threshold at this corner, which is a result, not a fault."""
+
+
 class Device(NamedTuple):
     model: str
     width: float
@@ -179,7 +183,7 @@ def hand_thresholds(cell, devices, laws, vdd):
     try:
         return found.solve(betas, thresholds[NMOS], thresholds[PMOS], vdd)
     except equations.EquationError as error:
-        raise HandError(f"{cell}: {error}") from None
+        raise NoHandValue(f"{cell}: {error}") from None
 
 
 # -----------------------------------------------------------------------------

@@ -224,3 +224,25 @@ def test_thresholds_of_a_core_output_refer_to_the_core_supply():
     # against half of the input rail, the output would never be crossed
     with pytest.raises(Exception, match="never crosses"):
         extract(inputs, outputs, 3.3, 3.3, "non-inverting")
+
+
+# Hand values
+
+def test_point_without_a_hand_value_keeps_its_note(monkeypatch):
+    def none_here(point, laws):
+        raise compare.hand.NoHandValue("st_steyaert: (30): V_LH = 0.55 V is not between 0.68 and 2.28 V")
+    monkeypatch.setattr(compare, "hand_values", none_here)
+    row = compare.make_rows(["st_steyaert"], "out_core")[0]
+    point = Point(row, SLOW, -40.0)
+    compare.run_hand(point, None, lambda *args: None)
+    assert point.error == "" and point.hand is None
+    assert point.note.startswith("No hand value: st_steyaert: (30)")
+
+
+def test_point_with_a_hand_fault_fails(monkeypatch):
+    def missing(point, laws):
+        raise compare.hand.HandError("st_steyaert: no device M5")
+    monkeypatch.setattr(compare, "hand_values", missing)
+    point = Point(compare.make_rows(["st_steyaert"], "out_core")[0], SLOW, -40.0)
+    compare.run_hand(point, None, lambda *args: None)
+    assert point.error == "st_steyaert: no device M5"

@@ -9,7 +9,7 @@ import pytest
 
 from lumen_hyst import BUILD, ROOT, fit, netlist
 from lumen_hyst.fit import SquareLaw
-from lumen_hyst.hand import (HandError, cdl_devices, equations_of, hand_thresholds,
+from lumen_hyst.hand import (HandError, NoHandValue, cdl_devices, equations_of, hand_thresholds,
                              schematic_name)
 
 CASES = ROOT / "tests" / "cases"
@@ -237,7 +237,7 @@ def test_result_just_inside_the_supply_passes():
 
 
 def test_result_just_outside_the_supply_fails():
-    with pytest.raises(HandError, match=r"st_alsarawi: \(44\): V_HL = 1.005\d* V is not between"):
+    with pytest.raises(NoHandValue, match=r"st_alsarawi: \(44\): V_HL = 1.005\d* V is not between"):
         hand_thresholds("st_alsarawi", *illegal_case(0.49), 1.0)
 
 
