@@ -27,7 +27,7 @@ from .kit import KitError, io_gds, io_spice
 from .netlist import NetlistError, spice_subcircuits
 from .ngspice import SpiceError, Workers, model_lines
 from .progress import Progress, reported
-from .thresholds import ThresholdError, from_files
+from .thresholds import ThresholdError, from_files, read_columns
 from .waveform import WaveformError, read_raw, vector
 
 EXTRACTED = BUILD / "extracted"
@@ -36,7 +36,6 @@ OUT = BUILD / "compare"
 LOAD_FF = 100.0
 EDGE_NS = 1.0
 POWER_MHZ = 10.0
-RAMP_US = 100.0
 
 # Bisection of max_rate between these ends, in log frequency; neither end is run.
 # Above 500 MHz a 1 ns edge leaves no flat top.
@@ -219,16 +218,13 @@ def deck_head(point, netlists, what, source):
 
 def dc_deck(point, netlists):
     top = point.iovdd
-    ramp = f"Va a 0 dc 0 pwl(0 0 {RAMP_US:g}u {top!r} {2 * RAMP_US:g}u 0)"
-    lines = deck_head(point, netlists, "DC sweeps and slow ramp", ramp) + [
+    columns = "v(a) v(y) v(iovdd) v(vdd) i(Vio) i(Vcore)"
+    lines = deck_head(point, netlists, "DC sweeps", "Va a 0 dc 0") + [
         "* bidirectional DC sweep in 1 mV steps",
         f"dc Va 0 {top!r} 1m",
-        "wrdata dc_up.txt v(a) v(y) v(iovdd) v(vdd)",
+        f"wrdata dc_up.txt {columns}",
         f"dc Va {top!r} 0 -1m",
-        "wrdata dc_down.txt v(a) v(y) v(iovdd) v(vdd)",
-        "* triangle for the crowbar peak",
-        f"tran 10n {2 * RAMP_US:g}u 0 50n",
-        "write ramp.raw v(a) v(y) i(Vio) i(Vcore) i(Vload)",
+        f"wrdata dc_down.txt {columns}",
         ".endc",
         ".end",
     ]
@@ -264,15 +260,30 @@ def drawn(waves, source):
     return [-value for value in vector(waves, f"i({source})")]
 
 
+def crowbar_from_sweeps(paths):
+    """Largest current drawn from iovdd and vdd together over the sweeps.
+
+    The 100 us ramp is slow enough to follow the DC sweep, so this is its
+    crowbar current. The ramp's own supply current adds the charging of inner
+    nets at the snap, which ngspice resolves or misses with its time step.
+    """
+    peak = None
+    for path in paths:
+        columns = read_columns(path, ["i(Vio)", "i(Vcore)"])
+        drawn = [-(io + core) for io, core in zip(columns["i(Vio)"], columns["i(Vcore)"])]
+        if not drawn:
+            raise CompareError(f"{path}: no supply current")
+        peak = max(drawn) if peak is None else max(peak, max(drawn))
+    if peak is None:
+        raise CompareError("no DC sweep to take the crowbar current from")
+    return peak
+
+
 def measure_dc(point, folder):
     reference = "v(iovdd)" if point.row.reference == "iovdd" else "v(vdd)"
-    found = from_files([folder / "dc_up.txt", folder / "dc_down.txt"], "v(a)", "v(y)", reference,
-                       "v(iovdd)", point.row.sense)
-    waves = read_raw(folder / "ramp.raw")
-    times = vector(waves, "time")
-    total = [a + b for a, b in zip(drawn(waves, "Vio"), drawn(waves, "Vcore"))]
-    peak = rate.crowbar_peak(times, total, vector(waves, "i(vload)"), times[0], times[-1])
-    return {**found.figures(), "i_peak_ua": peak * 1e6}
+    paths = [folder / "dc_up.txt", folder / "dc_down.txt"]
+    found = from_files(paths, "v(a)", "v(y)", reference, "v(iovdd)", point.row.sense)
+    return {**found.figures(), "i_peak_ua": crowbar_from_sweeps(paths) * 1e6}
 
 
 def measure_square(point, folder, period_ns):

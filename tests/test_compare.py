@@ -246,3 +246,45 @@ def test_point_with_a_hand_fault_fails(monkeypatch):
     point = Point(compare.make_rows(["st_steyaert"], "out_core")[0], SLOW, -40.0)
     compare.run_hand(point, None, lambda *args: None)
     assert point.error == "st_steyaert: no device M5"
+
+
+# Crowbar current from the DC sweeps
+
+def sweep_file(path, drawn_io, drawn_core):
+    lines = [" v-sweep v(a) v(y) v(iovdd) v(vdd) i(Vio) i(Vcore)"]
+    for step, (io, core) in enumerate(zip(drawn_io, drawn_core)):
+        lines.append(f" {step * 0.1} {step * 0.1} 3.3 3.3 1.2 {-io} {-core}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("first, second, peak", [
+    (([1e-6, 40e-6, 2e-6], [0, 5e-6, 0]), ([1e-6, 30e-6, 1e-6], [0, 1e-6, 0]), 45e-6),
+    (([1e-6, 30e-6, 1e-6], [0, 1e-6, 0]), ([1e-6, 40e-6, 2e-6], [0, 5e-6, 0]), 45e-6),
+])
+def test_crowbar_is_the_largest_sum_of_both_sweeps(tmp_path, first, second, peak):
+    paths = [sweep_file(tmp_path / "up.txt", *first), sweep_file(tmp_path / "down.txt", *second)]
+    assert compare.crowbar_from_sweeps(paths) == pytest.approx(peak)
+
+
+def test_crowbar_adds_both_supplies_at_one_point(tmp_path):
+    # 30 + 20 uA at one step beats 40 uA from iovdd alone at another
+    path = sweep_file(tmp_path / "up.txt", [40e-6, 30e-6], [0.0, 20e-6])
+    assert compare.crowbar_from_sweeps([path]) == pytest.approx(50e-6)
+
+
+def test_crowbar_of_a_missing_sweep_fails(tmp_path):
+    with pytest.raises(Exception, match="not found"):
+        compare.crowbar_from_sweeps([tmp_path / "up.txt"])
+
+
+def test_crowbar_of_a_garbled_sweep_fails(tmp_path):
+    path = sweep_file(tmp_path / "up.txt", [1e-6, 2e-6, 3e-6], [0, 0, 0])
+    path.write_text(path.read_text().replace("-2e-06", "-2e-0x"))
+    with pytest.raises(Exception, match="unparsed line"):
+        compare.crowbar_from_sweeps([path])
+
+
+def test_crowbar_without_sweeps_fails():
+    with pytest.raises(CompareError, match="no DC sweep"):
+        compare.crowbar_from_sweeps([])

@@ -13,7 +13,9 @@ from lumen_hyst.kit import kit_dir
 from lumen_hyst.libtable import interpolate, table
 from lumen_hyst.liberty import RAMP_PER_SLEW
 from lumen_hyst.ngspice import Workers
+from lumen_hyst.rate import crowbar_peak
 from lumen_hyst.thresholds import read_columns
+from lumen_hyst.waveform import read_raw, vector
 
 from simulate import extracted_cell
 
@@ -386,32 +388,45 @@ def test_hand_sum_holds_every_net_of_the_chain(chain_power):
 
 
 # -----------------------------------------------------------------------------
-# Crowbar peak against the DC sweep
+# Crowbar peak against the slow ramp
 # -----------------------------------------------------------------------------
 #
-# The 100 us ramp is slow enough that the supply current follows the DC current
-# of each input level, so the peak of the ramp lies at or a little above the
-# largest DC current; the snap of the output adds the charge of inner nets.
+# compare takes the crowbar current from its DC sweeps. The transient ramp of
+# 100 us each way follows them, and st_conventional's snap charges little
+# inside the cell, so its peak supply current less the load's lies within a
+# few percent of the DC one.
 
 PEAK_TOLERANCE = 0.10
+RAMP_US = 100.0
 
 
-def dc_peak(folder):
-    peak = 0.0
-    for direction in ("up", "down"):
-        columns = read_columns(folder / f"{direction}.txt", ["v(a)", "i(Vio)", "i(Vcore)"])
-        peak = max([peak] + [-(a + b) for a, b in zip(columns["i(Vio)"], columns["i(Vcore)"])])
-    return peak * 1e6
+def ramp_deck(point, netlists):
+    top = point.iovdd
+    source = f"Va a 0 pwl(0 0 {RAMP_US:g}u {top!r} {2 * RAMP_US:g}u 0)"
+    lines = compare.deck_head(point, netlists, "slow ramp", source) + [
+        f"tran 10n {2 * RAMP_US:g}u 0 50n",
+        "write ramp.raw v(a) v(y) i(Vio) i(Vcore) i(Vload)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
 
-def test_crowbar_peak_agrees_with_the_dc_sweep(corner, rows, drawn, workers):
+def ramp_peak(folder):
+    waves = read_raw(folder / "ramp.raw")
+    times = vector(waves, "time")
+    drawn = [-(io + core) for io, core in zip(vector(waves, "i(Vio)"), vector(waves, "i(Vcore)"))]
+    return crowbar_peak(times, drawn, vector(waves, "i(Vload)"), times[0], times[-1]) * 1e6
+
+
+def test_crowbar_peak_agrees_with_the_slow_ramp(corner, rows, drawn, workers):
     point = compare.Point(rows[RECEIVER], corner, TEMP)
-    ramp = workers.submit(compare.dc_deck(point, drawn), "ramp.sp",
-                          lambda folder: compare.measure_dc(point, folder))
-    static = workers.submit(dc_current_deck(point, drawn), "static.sp", dc_peak)
-    simulated, largest = ramp.result()["i_peak_ua"], static.result()
-    print(f"{RECEIVER} i_peak: compare {simulated:.1f} uA, largest DC supply current {largest:.1f} uA")
-    assert simulated == pytest.approx(largest, rel=PEAK_TOLERANCE)
+    swept = workers.submit(compare.dc_deck(point, drawn), "sweep.sp",
+                           lambda folder: compare.measure_dc(point, folder))
+    ramp = workers.submit(ramp_deck(point, drawn), "ramp.sp", ramp_peak)
+    simulated, transient = swept.result()["i_peak_ua"], ramp.result()
+    print(f"{RECEIVER} i_peak: compare {simulated:.1f} uA, slow ramp {transient:.1f} uA")
+    assert simulated == pytest.approx(transient, rel=PEAK_TOLERANCE)
 
 
 # -----------------------------------------------------------------------------

@@ -232,7 +232,7 @@ Magic's own netlist differs from signoff's in two ways that the sweep undoes bef
 | area_um2, wl_um2 | bounding box of the cell's own devices with their wells and taps, template bands excluded, and the sum of W times L |
 | power_uw | average power from iovdd and vdd over two periods of a 10 MHz square input with 1 ns edges, 100 fF load |
 | t_rise_ns, t_fall_ns | 50 % of A to 50 % of the output, to the rising and to the falling output edge, in the same run |
-| i_peak_ua | largest supply current during a 100 us ramp of A up and down, less the current that charges the load |
+| i_peak_ua | largest crowbar current of a slow input: the largest current drawn from iovdd and vdd together in the DC sweeps, which a 100 us ramp follows. A transient ramp adds the charging of inner nets at the output's snap, whose height depends on ngspice's time step, so the transient is kept as the second measurement only |
 | max_rate_mhz | highest frequency of a full-swing square input with 1 ns edges at which every output half-period reaches within 10 % of each rail and the duty stays within 40 to 60 %, by a log bisection of a fixed number of runs between 1 and 500 MHz (rate_fail_mhz is the lowest that failed) |
 | fom_area, fom_wl | 10000 ΔV_H / (area power (t_rise + t_fall)) in V, um², uW and ns, equation (51) of the paper, with each area |
 | hand_* | thresholds of (23) and (25) for st_conventional, (28) and (30) for st_steyaert and (44) and (48) for st_alsarawi at the fitted KP and V_th0 of the corner and temperature, and their errors against the extracted ones |
@@ -249,7 +249,7 @@ Each kind of compare figure that signoff does not simulate again is compared onc
 | kit row t_fall | the kit's Liberty of sg13g2_IOPadIn, pad to p2c cell_fall at 0.8 ns and 100 fF, within 10 %. The rising edge is left out, because the kit's threshold is passed before 50 % of the input, so it simulates near zero against a near-constant 0.14 ns in the Liberty |
 | t_rise, t_fall of st_conventional | its own Liberty at 0.8 ns and 100 fF, within 10 %, on a layout drawn and extracted by the test |
 | power of st_conventional with out_core | a hand sum of C V² f over its nets and the crowbar charge of both stages, within 35 % |
-| i_peak of st_conventional | the largest supply current of the DC sweep, within 10 % |
+| i_peak of st_conventional | the peak supply current of a 100 us transient ramp less the load's charging current, within 10 % |
 | max_rate of the kit row | its duty limit 0.1 / (t_fall - t_rise), inside the bisection's bracket within 5 % |
 | area of st_conventional | the box from its generator's floorplan values and device sizes, within 10 % |
 
