@@ -96,6 +96,7 @@ class Figure:
     decimals: bool = False
     tolerance: tuple = None
     scale: float = 1.0
+    floor: float = 0.0
 
     def text(self, value):
         if value is None:
@@ -106,21 +107,24 @@ class Figure:
 
 # Each kit ratio divides two figures of 2 %, so it may move by 4 %. The rate
 # ratio is left out of the check, because both of its rates come from
-# bisections whose length differs between CI and the datasheet.
+# bisections whose length differs between CI and the datasheet. A delay may
+# also move by 1 ps, since the kit's rising delay lies within a few ps of
+# zero, and a figure of merit by what 2 mV of hysteresis moves it, since the
+# kit's hysteresis is zero within the simulator's noise.
 FIGURES = [
     Figure("vhl", "V_HL (V)", 4, True, ("abs", 0.002)),
     Figure("vlh", "V_LH (V)", 4, True, ("abs", 0.002)),
     Figure("dvh", "ΔV_H (V)", 4, True, ("abs", 0.002)),
     Figure("vho", "V_HO (V)", 4, True, ("abs", 0.002)),
-    Figure("t_rise_ns", "t_rise (ns)", 4, tolerance=("rel", 0.02)),
-    Figure("t_fall_ns", "t_fall (ns)", 4, tolerance=("rel", 0.02)),
+    Figure("t_rise_ns", "t_rise (ns)", 4, tolerance=("rel", 0.02), floor=0.001),
+    Figure("t_fall_ns", "t_fall (ns)", 4, tolerance=("rel", 0.02), floor=0.001),
     Figure("power_uw", "Power (uW)", 4, tolerance=("rel", 0.02)),
     Figure("i_peak_ua", "I_peak (uA)", 4, tolerance=("rel", 0.02)),
     Figure("max_rate_mhz", "Max rate (MHz)", 6, tolerance=("bracket", None)),
     Figure("area_um2", "Area (um²)", 6, tolerance=("rel", 0.001)),
     Figure("wl_um2", "Sum of W·L (um²)", 6, tolerance=("rel", 0.001)),
-    Figure("fom_area", "FOM, area", 4, tolerance=("rel", 0.05)),
-    Figure("fom_wl", "FOM, W·L", 4, tolerance=("rel", 0.05)),
+    Figure("fom_area", "FOM, area", 4, tolerance=("fom", 0.05)),
+    Figure("fom_wl", "FOM, W·L", 4, tolerance=("fom", 0.05)),
     Figure("kit_power_ratio", "Power ratio", 4, tolerance=("rel", 0.04)),
     Figure("kit_delay_ratio", "Delay ratio", 4, tolerance=("rel", 0.04)),
     Figure("kit_rate_ratio", "Rate ratio", 4),
@@ -539,10 +543,14 @@ def datasheet_text(cell, chosen, rows, run, signoff, signoff_commit, image):
                 else f"{chains} from pad to core and for the kit's receiver {KIT_ROW}, the four "
                      "transistors of sg13g2_LevelDown")
     text += paragraph(
-        "t_rise and t_fall are the delays from the input's crossing of half of iovdd to the rising and "
-        "falling output edge.",
-        "Power is the average power drawn from both supplies and I_peak the peak supply current.",
-        f"The maximum rate is the highest input frequency that passed in a bisection of {run['runs']} runs.",
+        "t_rise and t_fall are the delays from the input's crossing of half of iovdd to the output's "
+        "crossing of half of its reference supply, on the rising and on the falling output edge, with "
+        "1 ns input edges and 100 fF of load.",
+        "Power is the average power drawn from both supplies at a 10 MHz square input, and I_peak the "
+        "largest crowbar current of a slow input, taken from the DC sweeps.",
+        f"The maximum rate is the highest frequency of a full-swing square input at which the output "
+        f"reaches within 10 % of each rail with a duty cycle of 40 to 60 %, the highest that passed in "
+        f"a bisection of {run['runs']} runs.",
         f"The next table lists them for {subjects}.")
     text += figure_table(table, selection.timing, points, TIMING)
     note = rows_named(rows, KIT_ROW)[0]["note"]
@@ -710,11 +718,26 @@ def table_figures(path, table):
 # Check against a CI compare table
 # -----------------------------------------------------------------------------
 
+HYSTERESIS_TOLERANCE = 0.002
+
+AREA_OF = {"fom_area": "area_um2", "fom_wl": "wl_um2"}
+
+
 def tolerance_text(tolerance):
     kind, size = tolerance
     if kind == "abs":
         return f"{size * 1e3:g} mV"
     return f"{size * 100:g} %"
+
+
+def fom_floor(column, row):
+    """What the CI row's figure of merit moves by for 2 mV of hysteresis."""
+    figures = [row.get(AREA_OF[column]), row.get("power_uw"), row.get("t_rise_ns"), row.get("t_fall_ns")]
+    if any(value is None for value in figures):
+        return 0.0
+    area, power, rise, fall = figures
+    product = area * power * (rise + fall)
+    return 1e4 * HYSTERESIS_TOLERANCE / abs(product) if product else 0.0
 
 
 def compare_figure(column, mine, row):
@@ -727,10 +750,12 @@ def compare_figure(column, mine, row):
             return None
         upper = f"{ceiling:g})" if ceiling is not None else "no upper bound)"
         return f"datasheet {mine:g}, CI {theirs:g}, tolerance bracket [{theirs:g}, {upper}"
-    allowed = size if kind == "abs" else size * abs(theirs)
+    allowed = size if kind == "abs" else max(size * abs(theirs), BY_COLUMN[column].floor)
+    if kind == "fom":
+        allowed = max(allowed, fom_floor(column, row))
     if abs(mine - theirs) <= allowed:
         return None
-    return f"datasheet {mine:g}, CI {theirs:g}, tolerance {tolerance_text((kind, size))}"
+    return f"datasheet {mine:g}, CI {theirs:g}, tolerance {tolerance_text((kind, size))} or {allowed:.3g}"
 
 
 def check_datasheet(path, ci_rows):

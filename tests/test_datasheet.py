@@ -491,3 +491,39 @@ def test_check_command_fails_on_missing_input(tmp_path, datasheets, capsys, miss
     table = tmp_path / "absent.csv" if missing == "table" else CI
     assert cli.main(["datasheet", "check", str(table), "--datasheets", str(out)]) == 1
     assert ("compare table not found" if missing == "table" else "no datasheets") in capsys.readouterr().err
+
+
+# Floors for figures near zero, as the kit row's rising delay and figure of merit
+
+def kit_row(**changes):
+    row = {"dvh": -6.9e-11, "area_um2": 88.467, "wl_um2": 4.26, "power_uw": 1.888,
+           "t_rise_ns": 0.0028, "t_fall_ns": 0.8199, "fom_area": -5.04e-9, "fom_wl": -1.05e-7}
+    row.update(changes)
+    return row
+
+
+@pytest.mark.parametrize("mine, fails", [(0.0037, False), (0.0019, False), (0.0039, True), (0.0017, True)])
+def test_delay_near_zero_may_move_by_1_ps(mine, fails):
+    assert bool(datasheet.compare_figure("t_rise_ns", mine, kit_row())) == fails
+
+
+def test_long_delay_keeps_its_2_percent():
+    assert datasheet.compare_figure("t_fall_ns", 0.8199 * 1.021, kit_row())
+    assert datasheet.compare_figure("t_fall_ns", 0.8199 * 1.019, kit_row()) is None
+
+
+@pytest.mark.parametrize("column", ["fom_area", "fom_wl"])
+def test_figure_of_merit_of_zero_hysteresis_may_move_by_2_mv(column):
+    # 2 mV of hysteresis moves the kit's figure by 1e4 * 0.002 / (area power delay)
+    area = kit_row()["area_um2" if column == "fom_area" else "wl_um2"]
+    step = 1e4 * 0.002 / (area * 1.888 * (0.0028 + 0.8199))
+    assert datasheet.compare_figure(column, 0.99 * step, kit_row()) is None
+    assert datasheet.compare_figure(column, 1.01 * step, kit_row())
+    assert datasheet.compare_figure(column, -1.01 * step, kit_row())
+
+
+def test_figure_of_merit_of_a_receiver_keeps_its_5_percent():
+    row = kit_row(dvh=0.5319, fom_area=0.5779, area_um2=277.13, power_uw=30.11, t_rise_ns=0.6865,
+                  t_fall_ns=0.4163)
+    assert datasheet.compare_figure("fom_area", 0.5779 * 1.049, row) is None
+    assert datasheet.compare_figure("fom_area", 0.5779 * 1.051, row)
