@@ -156,6 +156,8 @@ The whole of ``.ci/run`` with the ring segment, on a clean clone at commit 8f44d
 
 The sizing sweep of ``.ci/run`` was measured with ``taskset -c 0,1 /usr/bin/time make sweep-ci`` at commit 5ce947a. It fits both devices, draws three legal points, runs the kit's DRC and LVS, Magic and the DC bench on each, writes the error row of the fourth, and checks the table. It took 88 s of wall time and 2.1 core-min on two cores, two points side by side and the third alone. The full sweep of twelve points runs outside CI, and its cost is given in doc/sweep.rst (4 min 11 s and 7.9 core-min on two cores at commit d63ad2a, against a target of 10 min).
 
+The comparison of ``.ci/run`` was measured with ``taskset -c 0,1 /usr/bin/time make compare-ci JOBS=2`` on the compare code of commit c49db85. It runs seven rows (three receivers alone, each with out_core, and the kit's receiver) at typ and 27 C, each with its DC sweeps, a 10 MHz run and six runs of the rate search, and then checks the four datasheets. It took 86 s of wall time and 2.5 core-min on two cores, or 0.35 core-min a row. The full table of ``make compare``, 42 points with ten runs of the rate search each, runs outside CI. ``taskset -c 0-3 /usr/bin/time make compare JOBS=4`` at commit c49db85 took 275 s of wall time and 15.7 core-min on four cores, Its hand values add twelve square-law fits, which ended within the first 6 s of the run. tests/test_compare_agreement.py, which draws and extracts st_conventional and out_core and simulates them beside the kit's receiver, took 41 s of wall time and 0.8 core-min on two cores at commit c75107f (``taskset -c 0,1 /usr/bin/time python -m pytest -q tests/test_compare_agreement.py``).
+
 3. Projection for the first release
 ===================================
 
@@ -217,9 +219,13 @@ The next table projects the first release from the counts of the plan. Items tha
      - 1
      - 2.1 min (measured)
      - 2.1
+   * - Compare in CI, typ and 27 C, six runs of the rate search
+     - 15 rows (7 receivers alone, 7 with out_core, the kit's receiver)
+     - 0.35 min a row (measured on seven)
+     - 5.3
    * - Total
      -
      -
-     - 46.5
+     - 51.8
 
-With the margin of one third the total is 62 core-min, or 31 min on two cores, against the 60 minute limit. Compare and the CI subset of ``make corners`` are not built yet and are not in the table. The redrawing faults are costed at the bound of section 2, because signoff does not report the time of each fault copy. The ring segment's checks and its bench are costed by lane from the three-lane segment, although ring_filler and ring_tap will add cells to it, and the bench's mean is taken from ``--only spec``, which is above the 6.5 s target for a lane.
+With the margin of one third the total is 69 core-min, or 35 min on two cores, against the 60 minute limit. The CI subset of ``make corners`` is not built yet and is not in the table. The redrawing faults are costed at the bound of section 2, because signoff does not report the time of each fault copy. The ring segment's checks and its bench are costed by lane from the three-lane segment, although ring_filler and ring_tap will add cells to it, and the bench's mean is taken from ``--only spec``, which is above the 6.5 s target for a lane.

@@ -60,12 +60,12 @@ The plan was reviewed before any cell was drawn, and each finding was given a fi
      - The kit's receiver and out_core drive a 1.2 V output that never crosses half of iovdd, so the extractor reports no crossing and ``compare`` fails on its first run.
      - medium
      - Each measured output has a stated reference supply, and crossings and margins refer to it.
-     - The threshold extractor (lumen_hyst/thresholds.py) takes the output's reference supply as a column of its own, apart from the top of the input sweep. In tests/test_thresholds.py, ``test_core_output_refers_to_its_own_supply`` finds both thresholds of a 1.2 V output on a 0 to 3.3 V sweep, and ``test_core_output_against_the_input_rail_never_crosses`` shows that the same sweep referred to 3.3 V is refused with no crossing. The compare run with the kit row is not built yet.
+     - The threshold extractor (lumen_hyst/thresholds.py) takes the output's reference supply as a column of its own, apart from the top of the input sweep. In tests/test_thresholds.py, ``test_core_output_refers_to_its_own_supply`` finds both thresholds of a 1.2 V output on a 0 to 3.3 V sweep, and ``test_core_output_against_the_input_rail_never_crosses`` shows that the same sweep referred to 3.3 V is refused with no crossing. ``lumen-hyst compare`` refers each receiver's output to iovdd and the outputs of the pad-to-core rows and of the kit row to vdd. tests/test_compare.py holds the same case on compare's own path (``test_thresholds_of_a_core_output_refer_to_the_core_supply``) and the rows' reference supplies. ``make compare-ci`` in ``.ci/run`` runs the kit row at typ and 27 C, and ``make compare`` ran it at both corners and three temperatures (doc/study.rst), each time with both thresholds found near 0.59 V at typ and 27 C.
    * - R10
      - The circuit area in the figure of merit included the template's guard bands, so every receiver had the same area.
      - medium
      - The generator keeps the template's bands apart from the circuit, and area excludes them. The sum of W times L is reported beside it.
-     - The bands of st_conventional are drawn only in 2.5 um stubs at each side, apart from the circuit. The area figure and its unit test come with ``compare``.
+     - The bands are drawn only in 2.5 um stubs at each side, apart from the circuit. lumen_hyst/area.py takes the box of the cell's device instances with the n-well and thick-oxide shapes that touch them. In tests/test_area.py, ``test_bands_stay_out_and_areas_follow_the_devices`` gives two cells with 160 um bands and devices of different area two different areas, each its hand value, ``test_built_circuit_lies_clear_of_the_bands`` keeps the box of every drawn cell more than 3.2 um from both sides, and ``test_drawn_area_matches_the_generator_floorplan`` finds st_conventional's box equal to the one worked out from its generator's floorplan values and device sizes (277.1 um²). compare reports the sum of W times L beside the area and a figure of merit with each.
    * - R11
      - Group 1 had to pass before ring_filler and ring_tap were drawn, but the ring segment that proves every junction contained them.
      - low
@@ -210,7 +210,7 @@ A later review of the changed plan raised R12 to R15. The next table keeps them 
      - max_rate used edges of 10 % of the period and a 45 to 55 % duty window, so the kit's receiver had no max_rate at all.
      - medium
      - max_rate uses 1 ns edges, a 40 to 60 % duty window and the 10 % rail margin.
-     - Not covered yet. The compare command, its rate search and the unit test of that search are not built.
+     - lumen_hyst/rate.py judges each run with 1 ns edges, the 40 to 60 % duty window and the 10 % rail margin, and bisects in log frequency with a fixed count of runs. tests/test_rate.py holds a duty just outside 40 % and 60 %, a half-period that misses a rail by just over 10 %, unequal rise and fall delays in both orders, outputs that never toggle or toggle at half the input rate, a missing raw file and a garbled line, and a bisection whose first six runs are those of a ten-run search. In ``make compare-ci`` the kit row has a finite max_rate (116.5 to 128.4 MHz at typ and 27 C), and ``test_kit_rate_agrees_with_its_duty_limit`` in tests/test_compare_agreement.py finds its duty limit, 0.1 / (t_fall - t_rise) = 122.4 MHz, inside that bracket.
 
 5. Findings on the ring segment, corners, compare and output-stage changes
 ==========================================================================
@@ -235,12 +235,12 @@ A third review, of the ring segment's lanes, the locked segment corners, compare
      - Compare, datasheets, a small sweep, a corners subset and a third reversal corner went into CI with no budget row.
      - high
      - CI runs compare at one point per row, and every addition to CI gets a budget row.
-     - The third reversal corner and the sweep of ``.ci/run`` (2.1 core-min) are measured in doc/budget.rst. Compare, datasheets and ``make corners`` are not built yet and keep their target costs there.
+     - The third reversal corner, the sweep of ``.ci/run`` (2.1 core-min) and ``make compare-ci`` (seven rows at typ and 27 C with six rate runs each, 2.5 core-min on two cores) are measured in doc/budget.rst. ``make compare`` runs the full table outside CI (15.7 core-min on four cores at commit c49db85), and the projection with the margin is 69 core-min, 35 min on two cores. ``make corners`` is not built yet and keeps its target cost there.
    * - R18
      - The kit row's delay check against the kit's Liberty could not catch a factor of 2 on the rising edge, nor swapped edges on the sum.
      - medium
      - The falling edge alone is compared, with the reason for leaving out the rising edge and the secondary protection stated.
-     - Not covered yet. compare is not built.
+     - ``test_kit_falling_delay_agrees_with_the_kit_liberty`` in tests/test_compare_agreement.py runs compare's own deck and measurement on the kit row at typ and 27 C and finds 0.820 ns against 0.842 ns in the kit's Liberty (pad to p2c cell_fall at 0.8 ns and 100 fF), within 10 %, and asserts that the rising delay would not pass in its place. ``test_kit_rising_delay_left_out_is_near_zero_against_a_constant`` holds the reason for leaving out the rising edge: the Liberty's cell_rise is 0.139 ns within 1 % along the transition axis, and the simulated rise is 3 ps. The reasons for leaving out the rising edge and the secondary protection are written beside both tests.
    * - R19
      - ``make corners`` through the locked limits judged 150 C nowhere and failed the stress row at 1.32 V by construction.
      - medium
