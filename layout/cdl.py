@@ -78,6 +78,8 @@ def read(path, cell):
         if len(nodes) < 2:
             raise CdlError(f"{cell}: unparsed line '{line}'")
         device = Device(words[0], nodes[-1], nodes[:-1], params)
+        if device.name in subckt.devices:
+            raise CdlError(f"{cell}: device {device.name} is named twice")
         subckt.devices[device.name] = device
 
     raise CdlError(f"{cell}: no .subckt {cell} in {path}")

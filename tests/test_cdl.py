@@ -169,6 +169,13 @@ def test_device_with_one_node_fails(tmp_path):
         cdl.read(path, CELL)
 
 
+def test_device_named_twice_fails(tmp_path):
+    text = (f".subckt {CELL} A Y\nMM1 Y A vss vss sg13_hv_nmos w=4u l=0.45u\n"
+            "MM1 Y A vdd vdd sg13_hv_pmos w=8u l=0.45u\n.ends\n")
+    with pytest.raises(cdl.CdlError, match=f"{CELL}: device MM1 is named twice"):
+        cdl.read(write(tmp_path, text), CELL)
+
+
 @pytest.mark.parametrize("value", [
     "4x",
     "u",
