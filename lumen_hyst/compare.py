@@ -506,6 +506,14 @@ def rst_table(rows):
     lines = [rule, "  ".join(f"{name:<{w}}" for name, w in zip(names, widths)).rstrip(), rule]
     lines += ["  ".join(f"{value:<{w}}" for value, w in zip(line, widths)).rstrip() for line in body]
     lines.append(rule)
+
+    # each note once, under the table
+    notes = {}
+    for row in rows:
+        if row["note"]:
+            notes.setdefault(row["note"], []).append(f"{row['row']} {row['corner']} {row['temp']} C")
+    for note, points in notes.items():
+        lines += ["", f"{', '.join(points)}: {note}"]
     return "\n".join(lines) + "\n"
 
 

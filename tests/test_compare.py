@@ -190,9 +190,12 @@ def test_reference_table_lists_each_point():
     chain, kit = finished(figures(20.0, 1.5, 2.0, 100.0), figures(5.0, 0.1, 0.7, 200.0, dvh=0.0))
     text = compare.rst_table(compare.table_rows([chain, kit]))
     lines = text.splitlines()
-    assert lines[0] == lines[2] == lines[-1]
+    assert lines[0] == lines[2] == lines[5]
     assert lines[3].startswith("st_conventional+out_core")
     assert lines[4].startswith("kit_leveldown")
+    assert lines[5] == lines[2]
+    assert lines[7] == f"kit_leveldown typ 27 C: {compare.KIT_NOTE}"
+    assert len(lines) == 8
 
 
 # Command line
