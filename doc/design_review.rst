@@ -65,7 +65,7 @@ The plan was reviewed before any cell was drawn, and each finding was given a fi
      - The circuit area in the figure of merit included the template's guard bands, so every receiver had the same area.
      - medium
      - The generator keeps the template's bands apart from the circuit, and area excludes them. The sum of W times L is reported beside it.
-     - The bands are drawn only in 2.5 um stubs at each side, apart from the circuit. lumen_hyst/area.py takes the box of the cell's device instances with the n-well and thick-oxide shapes that touch them. In tests/test_area.py, ``test_bands_stay_out_and_areas_follow_the_devices`` gives two cells with 160 um bands and devices of different area two different areas, each its hand value, ``test_built_circuit_lies_clear_of_the_bands`` keeps the box of every drawn cell more than 3.2 um from both sides, and ``test_drawn_area_matches_the_generator_floorplan`` finds st_conventional's box equal to the one worked out from its generator's floorplan values and device sizes (277.1 um²). compare reports the sum of W times L beside the area and a figure of merit with each.
+     - The bands are drawn only in 2.5 um stubs at each side, apart from the circuit. lumen_hyst/area.py takes the box of the cell's device instances with the n-well and thick-oxide shapes that touch them. In tests/test_area.py, ``test_bands_stay_out_and_areas_follow_the_devices`` gives two cells with 160 um bands and devices of different area two different areas, each its hand value, ``test_drawn_circuit_lies_clear_of_the_bands`` keeps the box of every drawn cell more than 3.2 um from both sides, and ``test_drawn_area_matches_the_generator_floorplan`` finds st_conventional's box equal to the one worked out from its generator's floorplan values and device sizes (277.1 um²). compare reports the sum of W times L beside the area and a figure of merit with each.
    * - R11
      - Group 1 had to pass before ring_filler and ring_tap were drawn, but the ring segment that proves every junction contained them.
      - low

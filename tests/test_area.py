@@ -11,7 +11,7 @@ try:
 except ImportError:
     import klayout.db as db
 
-from lumen_hyst import BUILD, ROOT, layout_module, netlist
+from lumen_hyst import ROOT, layout_module, magic, netlist
 from lumen_hyst import build as builder
 from lumen_hyst.area import (AreaError, circuit_area, circuit_box, kit_area, kit_box,
                              wl_sum)
@@ -202,14 +202,11 @@ def test_unterminated_subckt_fails():
         wl_sum(subckt(SMALL).replace(".ends st_small", ""), "st_small")
 
 
-def test_extracted_fingers_sum_to_the_schematic():
-    extracted = BUILD / "extracted" / "st_conventional.spice"
-    cdl = BUILD / "cdl" / "st_conventional.cdl"
-    for path in (extracted, cdl):
-        if not path.is_file():
-            pytest.skip(f"{path} not built")
+def test_extracted_fingers_sum_to_the_schematic(drawn, tmp_path):
+    cdl_path, gds = drawn["st_conventional"]
+    extracted = magic.extract(gds, "st_conventional", tmp_path / "st_conventional.spice", tmp_path / "magic")
     assert wl_sum(extracted.read_text(), "st_conventional") == pytest.approx(
-        wl_sum(cdl.read_text(), "st_conventional"))
+        wl_sum(cdl_path.read_text(), "st_conventional"))
 
 
 # -----------------------------------------------------------------------------
@@ -343,8 +340,22 @@ def test_kit_box_lies_above_the_protection():
 
 
 # -----------------------------------------------------------------------------
-# Built layouts
+# Drawn layouts
 # -----------------------------------------------------------------------------
+
+DRAWN = ("st_conventional", "st_steyaert", "st_alsarawi", "out_core")
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """Each cell netlisted and drawn afresh, so that no test leans on build/."""
+    found = {}
+    for cell in DRAWN:
+        folder = tmp_path_factory.mktemp(cell)
+        cdl_path = netlist.netlist_cell(ROOT / "schem" / f"{cell}.sch", folder / "cdl")
+        found[cell] = (cdl_path, builder.step_layout(cell, cdl_path, folder / f"{cell}.gds", folder))
+    return found
+
 
 def boundary(path, cell):
     layout = db.Layout()
@@ -353,11 +364,9 @@ def boundary(path, cell):
     return db.Region(layout.cell(cell).shapes(index)).bbox().to_dtype(layout.dbu)
 
 
-@pytest.mark.parametrize("cell", ["st_conventional", "st_steyaert", "st_alsarawi", "out_core"])
-def test_built_circuit_lies_clear_of_the_bands(cell):
-    path = BUILD / "gds" / f"{cell}.gds"
-    if not path.is_file():
-        pytest.skip(f"{path} not built")
+@pytest.mark.parametrize("cell", DRAWN)
+def test_drawn_circuit_lies_clear_of_the_bands(drawn, cell):
+    _, path = drawn[cell]
     edge = boundary(path, cell)
     x0, y0, x1, y1 = circuit_box(path, cell)
     area = circuit_area(path, cell)
@@ -367,12 +376,9 @@ def test_built_circuit_lies_clear_of_the_bands(cell):
     assert 50 < area < 3000
 
 
-def test_drawn_area_matches_the_generator_floorplan(tmp_path):
+def test_drawn_area_matches_the_generator_floorplan(drawn):
     cell = "st_conventional"
-    cdl_path = BUILD / "cdl" / f"{cell}.cdl"
-    if not cdl_path.is_file():
-        cdl_path = netlist.netlist_cell(ROOT / "schem" / f"{cell}.sch", tmp_path / "cdl")
-    gds = builder.step_layout(cell, cdl_path, tmp_path / f"{cell}.gds", tmp_path)
+    cdl_path, gds = drawn[cell]
 
     plan = layout_module(cell)
     cdl = layout_module("cdl")

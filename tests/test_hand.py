@@ -2,12 +2,11 @@
 # test_hand.py    Hand thresholds of the drawn receivers
 # =============================================================================
 
-import json
 import math
 
 import pytest
 
-from lumen_hyst import BUILD, ROOT, fit, netlist
+from lumen_hyst import ROOT, fit, netlist
 from lumen_hyst.fit import SquareLaw
 from lumen_hyst.hand import (HandError, NoHandValue, cdl_devices, equations_of, hand_thresholds,
                              schematic_name)
@@ -389,9 +388,3 @@ def test_drawn_receivers_with_fitted_devices(tmp_path):
               f"V_HL {found.vhl:.4f} V, V_LH {found.vlh:.4f} V")
         assert 0 < found.vlh < found.vhl < VDD
 
-    report = BUILD / "signoff" / "receivers" / "report.json"
-    if report.is_file():
-        items = json.loads(report.read_text())["checks"]["spec"]["items"]
-        for item in items:
-            if item["name"].startswith("st_conventional_"):
-                print(f"extracted {item['name']}: {item['text']}")
