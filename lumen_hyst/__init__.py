@@ -3,6 +3,7 @@
 # =============================================================================
 
 import importlib.util
+import subprocess
 import sys
 from pathlib import Path
 
@@ -20,3 +21,19 @@ def layout_module(name):
         spec.loader.exec_module(module)
         sys.modules[name] = module
     return module
+
+
+class CommitError(Exception):
+    pass
+
+
+def head_commit():
+    """HEAD of the clone, and whether the working tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise CommitError(str(error)) from None
+    return head, bool(status.strip())

@@ -5,16 +5,14 @@
 import argparse
 import csv
 import json
-import math
 import shlex
-import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import BUILD, ROOT
+from . import BUILD, CommitError, head_commit
 from . import area as areas
 from . import cells
 from . import config as signoff_config
@@ -485,13 +483,9 @@ def write_table(rows, path):
 
 def commit():
     try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError) as error:
+        return head_commit()
+    except CommitError as error:
         raise CompareError(f"the commit of this run cannot be read ({error})") from None
-    return head, bool(status.strip())
 
 
 def rst_table(rows):

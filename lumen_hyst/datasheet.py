@@ -7,12 +7,12 @@ import csv
 import json
 import math
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import BUILD, ROOT, plots
+from . import BUILD, ROOT, CommitError, plots
+from . import head_commit as clone_commit
 from .cells import CellError, output_stages
 
 COMPARE = BUILD / "compare" / "compare.csv"
@@ -224,15 +224,19 @@ def parse_row(fields, where):
     return row
 
 
+def read_json(path, what):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: {what} not found")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
 def read_run(path):
     """The run record beside a compare table: its command, commit and points."""
     path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: run record of the compare table not found")
-    try:
-        record = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+    record = read_json(path, "run record of the compare table")
     if not isinstance(record, dict):
         raise DatasheetError(f"{path}: not a run record")
     wants = {"command": str, "commit": str, "dirty": bool, "corners": list, "temps": list, "runs": int}
@@ -265,12 +269,7 @@ def configuration(cell):
 
 def read_report(path, name):
     path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: sign-off report not found")
-    try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+    report = read_json(path, "sign-off report")
     if not isinstance(report, dict) or not isinstance(report.get("verdict"), str):
         raise DatasheetError(f"{path}: no verdict, so not a sign-off report")
     if report.get("name") != name:
@@ -332,13 +331,10 @@ def signoff_runs(report_path, cell):
 def head_commit():
     """HEAD, marked when the working tree differs from it."""
     try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout
-    except (OSError, subprocess.CalledProcessError) as error:
+        head, dirty = clone_commit()
+    except CommitError as error:
         raise DatasheetError(f"the commit behind the sign-off figures cannot be read ({error})") from None
-    return head + (" (working tree changed)" if status.strip() else "")
+    return head + (" (working tree changed)" if dirty else "")
 
 
 # -----------------------------------------------------------------------------

@@ -11,7 +11,7 @@ import math
 from bisect import bisect_left, bisect_right
 from dataclasses import dataclass, field
 
-from .waveform import WaveformError, crossing, integral, read_raw, vector
+from .waveform import WaveformError, crossing, integral, read_raw, value_at, vector, within_run
 
 
 class RateError(Exception):
@@ -61,25 +61,10 @@ def check_window(times, start, stop):
     """The window, with ends a rounding away from the run moved onto it."""
     if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
         raise RateError(f"window from {start:.4g} to {stop:.4g} s is empty")
-
-    # ends given in other units round differently from the simulator's own time points
-    slack = 1e-9 * (stop - start)
-    if times[0] - slack <= start < times[0]:
-        start = times[0]
-    if times[-1] < stop <= times[-1] + slack:
-        stop = times[-1]
-    if not times[0] <= start < stop <= times[-1]:
-        raise RateError(f"window from {start:.4g} to {stop:.4g} s lies outside "
-                        f"the run, {times[0]:.4g} to {times[-1]:.4g} s")
-    return start, stop
-
-
-def value_at(times, values, time):
-    index = bisect_left(times, time)
-    if times[index] == time:
-        return values[index]
-    share = (time - times[index - 1]) / (times[index] - times[index - 1])
-    return values[index - 1] + share * (values[index] - values[index - 1])
+    try:
+        return within_run(times, start, stop, "window")
+    except WaveformError as error:
+        raise RateError(str(error)) from None
 
 
 def level_crossings(times, values, level, start, stop):

@@ -127,8 +127,8 @@ def transition(times, response, supply, rising, start, stop, low=0.1, high=0.9):
     return t_second - t_first
 
 
-def integral(times, values, start, stop):
-    """Trapezoidal integral over [start, stop], with the ends interpolated."""
+def within_run(times, start, stop, what="integral"):
+    """The window [start, stop], with ends a rounding away from the run moved onto it."""
     # ends given in other units round differently from the simulator's own time points
     slack = 1e-9 * (stop - start)
     if times[0] - slack <= start < times[0]:
@@ -136,16 +136,24 @@ def integral(times, values, start, stop):
     if times[-1] < stop <= times[-1] + slack:
         stop = times[-1]
     if not times[0] <= start < stop <= times[-1]:
-        raise WaveformError(f"integral from {start:.4g} to {stop:.4g} s lies outside "
+        raise WaveformError(f"{what} from {start:.4g} to {stop:.4g} s lies outside "
                             f"the run, {times[0]:.4g} to {times[-1]:.4g} s")
+    return start, stop
 
-    def at(t):
-        i = bisect_left(times, t)
-        if times[i] == t:
-            return values[i]
-        share = (t - times[i - 1]) / (times[i] - times[i - 1])
-        return values[i - 1] + share * (values[i] - values[i - 1])
 
+def value_at(times, values, time):
+    """values interpolated at a time inside the run."""
+    i = bisect_left(times, time)
+    if times[i] == time:
+        return values[i]
+    share = (time - times[i - 1]) / (times[i] - times[i - 1])
+    return values[i - 1] + share * (values[i] - values[i - 1])
+
+
+def integral(times, values, start, stop):
+    """Trapezoidal integral over [start, stop], with the ends interpolated."""
+    start, stop = within_run(times, start, stop)
     inner = [i for i in range(len(times)) if start < times[i] < stop]
-    points = [(start, at(start))] + [(times[i], values[i]) for i in inner] + [(stop, at(stop))]
+    points = ([(start, value_at(times, values, start))] + [(times[i], values[i]) for i in inner]
+              + [(stop, value_at(times, values, stop))])
     return sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))

@@ -10,6 +10,8 @@ from lumen_hyst.rate import (Delays, RateCheck, RateError, average_power, bisect
                              crowbar_peak, edge_delays, rate_from_raw)
 from lumen_hyst.waveform import WaveformError
 
+from test_waveform import raw_text
+
 NS = 1e-9
 PERIOD = 10 * NS
 FIRST = 5 * NS
@@ -57,27 +59,6 @@ def resample(times, values, grid):
         share = (time - times[i - 1]) / (times[i] - times[i - 1]) if times[i] > times[i - 1] else 1.0
         out.append(values[i - 1] + share * (values[i] - values[i - 1]))
     return out
-
-
-def raw_text(columns):
-    names = list(columns)
-    count = len(columns[names[0]])
-    lines = [
-        "Title: * rate test",
-        "Date: Sat Dec 19 00:00:00  2026",
-        "Plotname: Transient Analysis",
-        "Flags: real",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {count}",
-        "Variables:",
-    ]
-    lines += [f"\t{i}\t{name}\t{'time' if name == 'time' else 'voltage'}" for i, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(count):
-        values = [columns[name][point] for name in names]
-        lines.append(f" {point}\t{values[0]:.15e}")
-        lines += [f"\t{value:.15e}" for value in values[1:]]
-    return "\n".join(lines) + "\n"
 
 
 # -----------------------------------------------------------------------------
