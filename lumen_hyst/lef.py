@@ -2,6 +2,7 @@
 # lef.py    Abstract view from the layout and the template
 # =============================================================================
 
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -261,6 +262,75 @@ def macro_text(cell_name, template, rails, signals, directions, obstructions, db
     lines.append("")
     lines.append("END LIBRARY")
     return "\n".join(lines) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Reader
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Pin:
+    direction: str
+    use: str
+    ports: list         # (layer, x0, y0, x1, y1) in um
+
+
+@dataclass
+class Macro:
+    name: str
+    kind: str
+    width: float
+    height: float
+    site: str
+    pins: dict          # name -> Pin
+
+
+MACRO_LINE = re.compile(r"\s*MACRO\s+(\S+)\s*$")
+STATEMENTS = {
+    "SIZE": re.compile(r"\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;\s*$"),
+    "CLASS": re.compile(r"\s*CLASS\s+([A-Z ]+?)\s*;\s*$"),
+    "SITE": re.compile(r"\s*SITE\s+(\S+)\s*;\s*$"),
+}
+PIN_LINE = re.compile(r"\s*PIN\s+(\S+)\s*$")
+LAYER_LINE = re.compile(r"\s*LAYER\s+(\S+)\s*;\s*$")
+RECT_LINE = re.compile(r"\s*RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;\s*$")
+
+
+def read_macro(path):
+    """Class, size, site and pins of the one macro of a LEF file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LefError(f"{path} not found")
+    lines = path.read_text(errors="replace").splitlines()
+    found = {}
+    for key, pattern in [("MACRO", MACRO_LINE), *STATEMENTS.items()]:
+        matches = [match for line in lines if (match := pattern.match(line))]
+        if not matches:
+            raise LefError(f"{path}: no {key} statement")
+        if len(matches) > 1:
+            raise LefError(f"{path}: {len(matches)} {key} statements, not one")
+        found[key] = matches[0]
+
+    # pins with their port rectangles
+    pins = {}
+    pin = layer = None
+    for number, line in enumerate(lines, start=1):
+        if match := PIN_LINE.match(line):
+            pin = pins.setdefault(match.group(1), Pin("", "", []))
+            layer = None
+        elif pin is not None and re.match(r"\s*END\s+\S+\s*$", line):
+            pin = None
+        elif pin is not None and (match := re.match(r"\s*(DIRECTION|USE)\s+(\S+)\s*;", line)):
+            setattr(pin, match.group(1).lower(), match.group(2))
+        elif pin is not None and (match := LAYER_LINE.match(line)):
+            layer = match.group(1)
+        elif pin is not None and (match := RECT_LINE.match(line)):
+            if layer is None:
+                raise LefError(f"{path}:{number}: RECT before any LAYER of its port")
+            pin.ports.append((layer, *(float(value) for value in match.groups())))
+
+    width, height = (float(value) for value in found["SIZE"].groups())
+    return Macro(found["MACRO"].group(1), found["CLASS"].group(1), width, height, found["SITE"].group(1), pins)
 
 
 # -----------------------------------------------------------------------------

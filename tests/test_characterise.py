@@ -164,7 +164,8 @@ def ring_root(tmp_path, monkeypatch):
     (tmp_path / "extracted").mkdir()
     (tmp_path / "extracted" / "st_conventional.spice").write_text("* extracted\n")
     (tmp_path / "lef").mkdir()
-    (tmp_path / "lef" / "st_conventional.lef").write_text("MACRO st_conventional\n  SIZE 20.000 BY 180.000 ;\n")
+    (tmp_path / "lef" / "st_conventional.lef").write_text(
+        "MACRO st_conventional\n  CLASS PAD ;\n  SIZE 20.000 BY 180.000 ;\n  SITE sg13g2_ioSite ;\n")
     monkeypatch.setattr(characterise, "EXTRACTED", tmp_path / "extracted")
     monkeypatch.setattr(characterise, "LEF", tmp_path / "lef")
     monkeypatch.setattr(characterise, "VERILOG", tmp_path / "verilog")

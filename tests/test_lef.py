@@ -11,7 +11,7 @@ try:
 except ImportError:
     import klayout.db as db
 
-from lumen_hyst.lef import CUT_MERGE, LefError, layout_template, write_lef
+from lumen_hyst.lef import CUT_MERGE, LefError, layout_template, read_macro, write_lef
 
 CELL = "st_synthetic"
 WIRES = {"A": 6.0, "Y": 14.0}
@@ -298,3 +298,46 @@ def test_ring_cell_drawn_at_another_width_fails(tmp_path, template):
     layout.write(str(gds))
     with pytest.raises(LefError, match="ring_filler_10: .* outside the 10.000 x 180.000 um outline"):
         write_lef(gds, "ring_filler_10", template, tmp_path / "ring_filler_10.lef", pins={})
+
+
+# -----------------------------------------------------------------------------
+# Reading a macro back
+# -----------------------------------------------------------------------------
+
+def test_macro_reads_back_as_written(tmp_path, lef_text):
+    macro = read_macro(tmp_path / "cell.lef")
+    assert (macro.name, macro.kind, macro.width, macro.height, macro.site) == (
+        CELL, "PAD", 20.0, 180.0, "sg13g2_ioSite")
+    assert sorted(macro.pins) == ["A", "Y", "iovdd", "iovss", "vdd", "vss"]
+    pins, _ = parse(lef_text)
+    for name, pin in macro.pins.items():
+        assert (pin.direction, pin.use) == (pins[name]["direction"], pins[name]["use"])
+        assert sorted((port[0], rounded(*port[1:])) for port in pin.ports) == sorted(
+            (layer, rounded(*rect)) for layer, rect in pins[name]["rects"])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    SITE sg13g2_ioSite ;\n", "", "no SITE statement"),
+    ("    CLASS PAD ;\n", "    CLASS PAD ;\n    CLASS PAD SPACER ;\n", "2 CLASS statements, not one"),
+    ("    SIZE 20.000 BY 180.000 ;", "    SIZE 20.000 BY ;", "no SIZE statement"),
+    (f"MACRO {CELL}\n", f"MACRO {CELL}\nMACRO nokit\n", "2 MACRO statements, not one"),
+])
+def test_garbled_macro_fails(tmp_path, lef_text, old, new, message):
+    path = tmp_path / "cell.lef"
+    assert old in lef_text
+    path.write_text(lef_text.replace(old, new, 1))
+    with pytest.raises(LefError, match=message):
+        read_macro(path)
+
+
+def test_rect_outside_a_layer_fails(tmp_path):
+    path = tmp_path / "cell.lef"
+    path.write_text(f"MACRO {CELL}\n  CLASS PAD ;\n  SIZE 20 BY 180 ;\n  SITE sg13g2_ioSite ;\n"
+                    "  PIN A\n    PORT\n      RECT 0 0 1 1 ;\n    END\n  END A\nEND {CELL}\n")
+    with pytest.raises(LefError, match=r"cell.lef:7: RECT before any LAYER"):
+        read_macro(path)
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(LefError, match="absent.lef not found"):
+        read_macro(tmp_path / "absent.lef")

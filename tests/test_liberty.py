@@ -42,7 +42,8 @@ def lef_dir(tmp_path):
     folder = tmp_path / "lef"
     folder.mkdir()
     for name in ("st_made_up", "st_other", "out_core"):
-        (folder / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 20.000 BY 180.000 ;\nEND {name}\n")
+        (folder / f"{name}.lef").write_text(f"MACRO {name}\n  CLASS PAD ;\n  SIZE 20.000 BY 180.000 ;\n"
+                                              f"  SITE sg13g2_ioSite ;\nEND {name}\n")
     return folder
 
 
