@@ -23,10 +23,10 @@ $(error JOBS must be a whole number of 1 or more, not '$(JOBS)')
 endif
 
 .PHONY: all setup netlist cells ci-cells characterise views signoff sweep sweep-ci compare compare-ci \
-        datasheets junctions test clean
+        datasheets datasheet-check junctions test clean
 
 # Each layout is checked once, inside signoff run, as in CI
-all: ci-cells characterise sweep-ci compare-ci signoff
+all: ci-cells characterise sweep-ci compare-ci signoff datasheet-check
 
 setup: $(SETUP)
 
@@ -75,14 +75,18 @@ sweep-ci: $(SETUP)
 compare: $(SETUP)
 	$(LUMEN) compare --corners typ,slow --temps -40,27,125 --runs 10 --jobs $(JOBS)
 
-# One point per row, then the datasheets' typ and 27 C figures against it
+# One point per row of the table
 compare-ci: $(SETUP)
 	$(LUMEN) compare --corners typ --temps 27 --runs 6 --jobs $(JOBS) --out build/compare/ci
-	$(LUMEN) datasheet check build/compare/ci/compare.csv
 
-# From the full table and the last sign-off run
+# The datasheets' typ and 27 C figures against compare-ci, and the ring cells'
+# figures against the sign-off run
+datasheet-check: $(SETUP)
+	$(LUMEN) datasheet check build/compare/ci/compare.csv --signoff build/signoff
+
+# From the full table and the last sign-off run; the ring cells' from sign-off alone
 datasheets: $(SETUP)
-	$(LUMEN) datasheet $(shell python3 -m lumen_hyst.cells --logic)
+	$(LUMEN) datasheet $(shell python3 -m lumen_hyst.cells --drawn)
 
 # The junction row's schematic, after the ring segment or a ring cell changes
 junctions: $(SETUP)

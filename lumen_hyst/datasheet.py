@@ -588,7 +588,8 @@ def write_datasheets(cells, compare_path, signoff_dir, out_dir, signoff_commit=N
     texts = {}
     for cell in cells:
         if cell in ring_cells():
-            raise DatasheetError(f"{cell} is a ring cell with no logic, so it has no datasheet")
+            raise DatasheetError(f"{cell} is a ring cell with no logic, so its datasheet comes from sign-off "
+                                 "alone, not from the compare table")
         chosen = select(rows, cell, run, compare_path)
         if cell not in DESCRIPTIONS:
             raise DatasheetError(f"no description of {cell} in datasheet.py; cells: {', '.join(DESCRIPTIONS)}")
@@ -793,16 +794,25 @@ def check_datasheet(path, ci_rows):
     return failures, compared
 
 
-def check(ci_path, datasheets):
+def check(ci_path, datasheets, signoff_dir=SIGNOFF):
+    """Each datasheet against the CI run: a ring cell's against its sign-off, the rest against compare."""
+    # imported here, because ring_datasheet builds on this module's tables
+    from . import ring_datasheet
+
     ci_rows = read_compare(ci_path)
     paths = sorted(Path(datasheets).glob("*.rst"))
     if not paths:
         raise DatasheetError(f"{datasheets}: no datasheets")
+    values = None
     failures = []
     compared = 0
     for path in paths:
         try:
-            found, count = check_datasheet(path, ci_rows)
+            if path.stem in ring_cells():
+                values = values or ring_datasheet.signoff_values(signoff_dir)
+                found, count = ring_datasheet.check_datasheet(path, path.stem, values)
+            else:
+                found, count = check_datasheet(path, ci_rows)
         except DatasheetError as error:
             found, count = [str(error)], 0
         failures += found
@@ -817,12 +827,15 @@ def check(ci_path, datasheets):
 def check_main(argv):
     parser = argparse.ArgumentParser(prog="lumen-hyst datasheet check",
                                      description="the typ and 27 C figures of every datasheet against a "
-                                                 "CI compare table")
+                                                 "CI compare table, and the ring cells' figures against "
+                                                 "the CI sign-off run")
     parser.add_argument("table", type=Path, help="compare table of the CI run")
+    parser.add_argument("--signoff", type=Path, default=SIGNOFF,
+                        help="folder of the CI sign-off runs, holding receivers/")
     parser.add_argument("--datasheets", type=Path, default=OUT_DIR, help="folder of the datasheets")
     args = parser.parse_args(argv)
     try:
-        failures, compared, count = check(args.table, args.datasheets)
+        failures, compared, count = check(args.table, args.datasheets, args.signoff)
     except DatasheetError as error:
         print(f"datasheet check: {error}", file=sys.stderr)
         return 1
@@ -831,7 +844,8 @@ def check_main(argv):
     if failures:
         print(f"datasheet check: {len(failures)} failures in {count} datasheets", file=sys.stderr)
         return 1
-    print(f"datasheet check: {compared} figures of {count} datasheets agree with {args.table}")
+    print(f"datasheet check: {compared} figures of {count} datasheets agree with {args.table} "
+          f"and {args.signoff}")
     return 0
 
 
@@ -840,7 +854,8 @@ def main(argv=None):
     if argv[:1] == ["check"]:
         return check_main(argv[1:])
     parser = argparse.ArgumentParser(prog="lumen-hyst datasheet",
-                                     description="datasheets from the compare table and the sign-off reports; "
+                                     description="datasheets from the compare table and the sign-off reports, "
+                                                 "the ring cells' from sign-off alone; "
                                                  "'lumen-hyst datasheet check CSV' checks them against CI")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--compare", type=Path, default=COMPARE,
@@ -850,10 +865,19 @@ def main(argv=None):
     parser.add_argument("--signoff-commit", default=None,
                         help="commit behind the sign-off reports (default: HEAD, marked when the "
                              "working tree has changed)")
+    parser.add_argument("--build", type=Path, default=BUILD,
+                        help="build folder whose netlists and layouts give the ring cells' hand values")
     parser.add_argument("--out", type=Path, default=OUT_DIR)
     args = parser.parse_args(argv)
+    from . import ring_datasheet
+
+    ring = [cell for cell in args.cells if cell in ring_cells()]
+    logic = [cell for cell in args.cells if cell not in ring]
     try:
-        written = write_datasheets(args.cells, args.compare, args.signoff, args.out, args.signoff_commit)
+        commit = args.signoff_commit or head_commit()
+        written = write_datasheets(logic, args.compare, args.signoff, args.out, commit) if logic else []
+        written += ring_datasheet.write_datasheets(ring, args.signoff, args.out, commit, args.build) \
+            if ring else []
     except (DatasheetError, CellError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -195,6 +195,32 @@ def bar_panels(rows, names, columns, title, path, unity=False):
     return save(figure, path)
 
 
+def temperature_plot(series, limits, label, title, path):
+    """Figures against temperature, a line per (name, temps, values, style), limits dotted."""
+    if not series:
+        raise PlotError(f"no figures to plot in {Path(path).name}")
+    figure = Figure(figsize=(6.0, 4.2), dpi=DPI)
+    axes = figure.subplots()
+    colours = {}
+    for name, temps, values, style in series:
+        if len(temps) != len(values) or not temps:
+            raise PlotError(f"{name}: {len(temps)} temperatures for {len(values)} values")
+        figure_name = name.split(",")[0]
+        colour = colours.setdefault(figure_name, f"C{len(colours) % 10}")
+        axes.plot(temps, values, style, color=colour, label=name)
+    for level, text in limits:
+        axes.axhline(level, color="grey", linestyle=":", linewidth=1)
+        axes.text(0.01, level, text, transform=axes.get_yaxis_transform(), fontsize=7, color="dimgrey",
+                  va="bottom")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel(label)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, loc="best")
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    return save(figure, path)
+
+
 # -----------------------------------------------------------------------------
 # Plots
 # -----------------------------------------------------------------------------

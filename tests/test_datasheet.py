@@ -5,7 +5,7 @@
 # tests/cases/compare/ holds invented compare tables, a full one and one of
 # typ and 27 C as CI writes it, each with its run.json. tests/cases/signoff/
 # holds a trimmed copy of a sign-off run of receivers and of out_core: each
-# report.json keeps only the spec check of its cell and leaves out the hashes
+# report.json keeps only the spec check of its cells and leaves out the hashes
 # of its inputs, and spec/CELL/CORNER_temp_T/post.log are the bench figures.
 
 import csv
@@ -205,7 +205,8 @@ def test_cell_without_rows_is_refused(tmp_path):
 
 
 def test_ring_cell_is_refused(tmp_path):
-    with pytest.raises(DatasheetError, match="ring_filler_20 is a ring cell with no logic, so it has no datasheet"):
+    with pytest.raises(DatasheetError, match="ring_filler_20 is a ring cell with no logic, so its datasheet comes "
+                                             "from sign-off alone"):
         generate(tmp_path, cells=("st_conventional", "ring_filler_20"))
     assert not (tmp_path / "datasheets").exists()
 
