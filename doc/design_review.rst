@@ -96,7 +96,7 @@ A second reading of the plan raised four cases, each checked with the shortest s
    * - C3
      - A 10 uA load drawn from Y in both states pulls a low output below ground, so the pull-down resistance adds to the swing instead of taking from it.
      - Holds. At ss, 3.0 V, 125 C st_conventional's swing is 0.9966 with the one-way load and 0.9892 with a load that opposes each state. A pull-down of 4.7 kohm (M1 and M2 narrowed to 1 um) reads 1.008 one way and 0.977 opposing, a pass that should be a miss.
-     - Covered for st_conventional, st_steyaert, st_alsarawi and out_core. benches/receiver.inc, which the spec benches of the three receivers include, draws 10 uA out of Y when Y is high and drives 10 uA into Y when Y is low, with the direction chosen from the level of Y with A low, so the load opposes each state of the inverting and the non-inverting cells. benches/out_core.sp loads out_core's Y in the same way. The post script refuses a swing above 1.0 as an error of the bench for every cell (tests/test_benches.py, ``test_swing_just_above_one_fails`` and ``test_swing_with_an_output_below_ground_fails``). On st_conventional the swing agrees with a hand calculation from the on-resistance of single devices at 10 uA (tests/test_bench_agreement.py). The swing of each cell after extraction is listed in the README, sections 4 and 6.
+     - Covered for st_conventional, st_steyaert, st_alsarawi and out_core. benches/receiver.inc, which the spec benches of the three receivers include, draws 10 uA out of Y when Y is high and drives 10 uA into Y when Y is low, with the direction chosen from the level of Y with A low, so the load opposes each state of the inverting and the non-inverting cells. benches/out_core.sp loads out_core's Y in the same way. The post script refuses a swing above 1.0 as an error of the bench for every cell (tests/test_benches.py, ``test_swing_just_above_one_fails`` and ``test_swing_with_an_output_below_ground_fails``). On st_conventional the swing agrees with a hand calculation from the on-resistance of single devices at 10 uA (tests/test_bench_agreement.py). The swing of each cell after extraction is listed in doc/benches.rst, sections 2 and 9, and in the datasheets.
    * - C4
      - lv_stress is taken at the fastest transition of out_core's Liberty, whose index starts at the fastest edge the stress row allows, so the limit sets its own stimulus, and a receiver with a faster output edge is not covered.
      - Not simulated, because out_core is not drawn.
