@@ -196,6 +196,17 @@ def read_compare(path):
     return rows
 
 
+def read_number(text, where, name):
+    """A finite number written in a field, or an error that names the field."""
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: {name} '{text}' is not a number")
+    return value
+
+
 def parse_row(fields, where):
     if len(fields) != len(COLUMNS):
         raise DatasheetError(f"{where}: {len(fields)} fields, not {len(COLUMNS)}")
@@ -204,16 +215,7 @@ def parse_row(fields, where):
         if column in TEXT_COLUMNS:
             row[column] = text.strip()
             continue
-        if not text.strip():
-            row[column] = None
-            continue
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise DatasheetError(f"{where}: {column} '{text}' is not a number")
-        row[column] = value
+        row[column] = read_number(text, where, column) if text.strip() else None
     for column in ("row", "corner"):
         if not row[column]:
             raise DatasheetError(f"{where}: no {column}")
@@ -696,16 +698,7 @@ def table_figures(path, table):
         for heading, text in zip(table.headings[3:], fields[3:]):
             if heading not in BY_HEADING:
                 continue
-            if text == NOT_APPLICABLE:
-                values[BY_HEADING[heading].column] = None
-                continue
-            try:
-                value = float(text)
-            except ValueError:
-                value = math.nan
-            if not math.isfinite(value):
-                raise DatasheetError(f"{where}: {heading} '{text}' is not a number")
-            values[BY_HEADING[heading].column] = value
+            values[BY_HEADING[heading].column] = None if text == NOT_APPLICABLE else read_number(text, where, heading)
         key = (name, corner, temp)
         if key in found:
             raise DatasheetError(f"{where}: {name} at {corner} {temp:g} C twice in one table")

@@ -3,7 +3,6 @@
 # =============================================================================
 
 import csv
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +10,7 @@ from pathlib import Path
 from . import BUILD, ROOT, decap, plots, ties
 from .cells import ring_cells
 from .config import ConfigError, load, read_toml
-from .datasheet import (DatasheetError, paragraph, read_report, read_tables, section, significant,
+from .datasheet import (DatasheetError, paragraph, read_number, read_report, read_tables, section, significant,
                         simple_table)
 from .kit import KitError
 from .lef import METALS, LefError, read_macro
@@ -174,12 +173,7 @@ def read_values(path):
                 match = re.fullmatch(r"(\S+) temp=(-?\d+(?:\.\d+)?)", place)
                 if not match:
                     raise DatasheetError(f"{where}: '{place}' is not 'CORNER temp=T'")
-                try:
-                    value = float(text)
-                except ValueError:
-                    value = math.nan
-                if not math.isfinite(value):
-                    raise DatasheetError(f"{where}: {row} '{text}' is not a number")
+                value = read_number(text, where, row)
                 key = (row, match.group(1), float(match.group(2)))
                 if key in values:
                     raise DatasheetError(f"{where}: {row} at {place} again")
@@ -492,31 +486,26 @@ def check_datasheet(path, cell, values, config=CONFIG):
         if unknown:
             failures.append(f"{path}:{table.line}: unknown column {', '.join(unknown)}")
             continue
-        for number, fields in table.lines:
-            corner, temp_text = fields[:2]
+        for line, fields in table.lines:
+            where = f"{path}:{line}"
             try:
-                temp = float(temp_text)
-            except ValueError:
-                failures.append(f"{path}:{number}: temperature '{temp_text}' is not a number")
+                temp = read_number(fields[1], where, "temperature")
+                mines = [read_number(text, where, heading) for heading, text in zip(table.headings[2:], fields[2:])]
+            except DatasheetError as error:
+                failures.append(str(error))
                 continue
-            for heading, text in zip(table.headings[2:], fields[2:]):
+            corner = fields[0]
+            for heading, mine in zip(table.headings[2:], mines):
                 row = by_heading[heading]
-                try:
-                    mine = float(text)
-                except ValueError:
-                    mine = math.nan
-                if not math.isfinite(mine):
-                    failures.append(f"{path}:{number}: {heading} '{text}' is not a number")
-                    continue
                 entry = values.get((row.name, corner, temp))
                 if entry is None:
-                    failures.append(f"{path}:{number}: the CI run has no {row.name} at {corner} {temp:g} C")
+                    failures.append(f"{where}: the CI run has no {row.name} at {corner} {temp:g} C")
                     continue
                 seen.add((row.name, corner, temp))
                 compared += 1
                 failure = compare_value(row, mine, entry[0])
                 if failure:
-                    failures.append(f"{path}:{number}: {cell} {corner} {temp:g} C {row.figure}: {failure}")
+                    failures.append(f"{where}: {cell} {corner} {temp:g} C {row.figure}: {failure}")
 
     # every CI point of the cell's rows must stand in the datasheet
     names = {row.name for row in rows}
