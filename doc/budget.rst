@@ -183,6 +183,29 @@ The ring cells of group 2 were measured at commit e669d56. ``signoff run signoff
 
 The whole of ``.ci/run`` on a clean clone at commit e669d56, with an empty HOME and eight cores, took 57.0 core-min and 1262 s, against 39 core-min and 724 s at commit adcee02. Setup took 35 s, the tests 260 s, the cells 19 s, characterisation 112 s, the sweep 127 s, the comparison 42 s and the three sign-off runs 666 s, of which the receivers took 210 s, out_core 14 s and the segment 443 s.
 
+The main job was measured again on two cores at commit e9487bb, which has three receivers, out_core, the three ring cells, the ring segment with its six junction rows, the short sweep, the comparison and the datasheet check. On a clean clone with an empty HOME, ``taskset -c 0,1 /usr/bin/time -v make`` took 16 min 42 s of wall time and 29.4 core-min (1681 s of user and 82 s of system time), so the two cores were busy 88 % of the time. The steps that print their own elapsed time are listed in the next table. The rest of the wall time, 647 s, went to set-up, ``signoff extract`` of both library configurations, the three sign-off runs and the datasheet check, of which the datasheet check took about 1 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15
+
+   * - Step
+     - Wall (2 cores)
+   * - build of seven cells, the segment and six junction rows, two side by side
+     - 46 s
+   * - Liberty of three receivers at both corners
+     - 140 s
+   * - 18 edge runs
+     - 8 s
+   * - Liberty of out_core at both corners
+     - 40 s
+   * - short sizing sweep
+     - 78 s
+   * - comparison at typ and 27 C
+     - 43 s
+
+At the same time, ``.ci/run`` ran on a second clean clone of commit e9487bb with an empty HOME on the six other cores (``taskset -c 2-7``). It passed in 15 min 31 s of wall time and 40.0 core-min, with 1359 tests. Its steps took 25 s for setup, 211 s for the tests, 23 s for the cells, 91 s for characterisation, 90 s for the sweep, 29 s for the comparison, 461 s for the three sign-off runs and 1 s for the datasheet check.
+
 3. Projection for the first release
 ===================================
 

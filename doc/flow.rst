@@ -22,6 +22,8 @@ The machine must carry the ihp-sg13g2 kit under ``PDK_ROOT`` and the tools xsche
 
 ``make`` checks each layout once, inside ``signoff run``, as CI does. The verdict lines of signoff/receivers.toml, signoff/out_core.toml and signoff/ring_segment.toml follow the rows of signoff/pending, and the line of the datasheet check comes last. ``make`` exits non-zero when any verdict is SIGNOFF FAIL, a run ends without a verdict or a datasheet disagrees with the run. Its time on a clean clone with two cores is given in the next paragraph.
 
+On a clean clone at commit e9487bb, ``taskset -c 0,1 make`` with an empty HOME took 16 min 42 s of wall time and 29.4 core-min of CPU time, as ``/usr/bin/time`` reported it. Its steps are given in doc/budget.rst, section 2. The earlier runs below were made before the ring segment, the sweep, the comparison and the ring cells were added.
+
 On a clean clone at commit 5cf7c22, ``taskset -c 0,1 make`` with an empty HOME took 7 min 59 s of wall time and 14.9 core-min of CPU time, as ``/usr/bin/time`` reported it. Of the wall time, the build took 20 s, the receivers' Liberty 212 s, the edge runs 12 s and out_core's Liberty 65 s, and set-up, ``signoff extract`` and the two sign-off runs took the remaining 170 s. The same flow at commit 931fffa had taken 6 min 3 s and 11.2 core-min, and the CPU time grew in the same proportion as the wall time, so the difference between the two runs lies in the machine's speed at the time. The ring segment's sign-off and the short sizing sweep, added since, cost about 7 and 2 core-min more, and the ring cells with their junction rows about 18 core-min more on eight cores at commit e669d56 (doc/budget.rst, section 2).
 
 2. Make targets and commands

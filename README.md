@@ -11,7 +11,7 @@ The machine must carry the ihp-sg13g2 kit under `PDK_ROOT` and the tools xschem,
 | `make` | the main job: every cell drawn, extracted and given its LEF, characterised at both CI corners, the short sizing sweep, the comparison at typ and 27 C, `signoff run` of every configuration with the pending list and the verdict lines, and last the check of every datasheet against this run |
 | `make test` | the tests |
 
-`make` exits non-zero when a verdict is SIGNOFF FAIL, a run ends without a verdict, or a datasheet disagrees with the run. `make JOBS=N` sets the number of parallel jobs, which defaults to the cores that the process may use.
+`make` exits non-zero when a verdict is SIGNOFF FAIL, a run ends without a verdict, or a datasheet disagrees with the run. `make JOBS=N` sets the number of parallel jobs, which defaults to the cores that the process may use. On a clean clone at commit e9487bb, `taskset -c 0,1 make` with an empty HOME took 16 min 42 s of wall time and 29.4 core-min of CPU time on two cores, as `/usr/bin/time` reported it (doc/budget.rst, section 2).
 
 `.ci/run` runs the tests and then the same steps as `make`, and it passes with an empty HOME.
 
@@ -44,7 +44,7 @@ The project needs the `signoff` command, which is installed with the machine and
 | SIGNOFF PARTIAL | The run left checks out (`--only`), so it says nothing of the checks not run. It is never a sign-off. |
 | SIGNOFF FAIL | An item failed that is not on the pending list, or a check could not run. `make` and `.ci/run` fail. SIGNOFF ERROR is the same for a configuration that cannot be read. |
 
-signoff/pending lists every row, cell and fault of the specification that is not met yet, and `make` prints it before the verdict lines. Today it holds the four group-3 receivers with their rows and lanes, the next release's st_bodybias and esd_input, `make corners` over the five process corners, and the Dokic gate-swap fault.
+signoff/pending lists every row, cell and fault of the specification that is not met yet, and `make` prints it before the verdict lines. Today it holds the four group-3 receivers with their rows and lanes, the next release's st_bodybias and esd_input, `make corners` over the five process corners, and the Dokic gate-swap fault. In `.ci/run` on a clean clone at commit e9487bb, receivers and ring_segment ended SIGNOFF OPEN, with only rows of signoff/pending open, and out_core ended SIGNOFF PASS.
 
 ## 4. Documentation
 
