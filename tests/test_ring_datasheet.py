@@ -179,7 +179,7 @@ def test_hand_values_stand_beside_the_bench(generated):
     (None, (3.0, 2.0), (3.0, "typ", -40.0)),
 ])
 def test_worst_is_the_least_or_the_greatest_in_either_order(least, values, expected):
-    row = Row("row", "x", "pF", "reason", least=least, most=None if least else 5.0)
+    row = Row("row", "x", "pF", "reason", (-40.0, 27.0), least=least, most=None if least else 5.0)
     points = [("typ", -40.0), ("typ", 27.0)]
     figures = {("x", *point): value for point, value in zip(points, values)}
     assert worst(row, figures, points) == expected
@@ -263,6 +263,16 @@ def test_missing_netlist_is_refused(tmp_path):
         write_datasheets(["ring_filler_20"], SIGNOFF, tmp_path / "out", COMMIT, build=tmp_path / "empty")
 
 
+def test_rows_at_different_temperatures_are_refused(tmp_path):
+    config = tmp_path / "receivers.toml"
+    text = (ROOT / "signoff" / "receivers.toml").read_text()
+    first = text.index('name   = "ring_filler_10_leakage"')
+    config.write_text(text[:first] + text[first:].replace("at     = {temp = [-40, 27, 125]}",
+                                                           "at     = {temp = [27, 125]}", 1))
+    with pytest.raises(DatasheetError, match="the rows of ring_filler_10 are judged at different temperatures"):
+        ring_datasheet.spec_rows("ring_filler_10", config)
+
+
 def test_row_without_reason_is_refused(tmp_path):
     config = tmp_path / "receivers.toml"
     text = (ROOT / "signoff" / "receivers.toml").read_text()
@@ -304,7 +314,7 @@ def test_resistance_within_2_percent(tmp_path, datasheets, share, fails):
 @pytest.mark.parametrize("offset, fails", [(0.0011, True), (-0.0011, True), (0.0009, False), (-0.0009, False)])
 def test_small_resistance_may_move_by_1_mohm(offset, fails):
     # 2 % of 20 mOhm is 0.4 mOhm, below the floor
-    row = Row("tie", "r_vss", "ohm", "reason", most=1.0)
+    row = Row("tie", "r_vss", "ohm", "reason", (27.0,), most=1.0)
     assert bool(ring_datasheet.compare_value(row, 0.020 + offset, 0.020)) == fails
 
 
