@@ -3,7 +3,6 @@
 # =============================================================================
 
 import math
-import re
 from pathlib import Path
 
 from . import BUILD

@@ -115,8 +115,9 @@ def save(figure, path):
     return path
 
 
-def input_levels(axes):
-    for level, label, side in INPUT_LEVELS:
+def level_lines(axes, levels):
+    """A dotted line and its label for each (level, label, side of the line)."""
+    for level, label, side in levels:
         axes.axhline(level, color="grey", linestyle=":", linewidth=1)
         axes.text(0.01, level, label, transform=axes.get_yaxis_transform(), fontsize=7,
                   color="dimgrey", va=side)
@@ -153,7 +154,7 @@ def threshold_panels(rows, names, title, path):
             temps = [point[0] for point in series]
             axes.plot(temps, [point[1] for point in series], "o-", color=colours[name], label=name)
             axes.plot(temps, [point[2] for point in series], "s--", color=colours[name])
-        input_levels(axes)
+        level_lines(axes, INPUT_LEVELS)
         axes.set_title(corner_title(rows, corner), fontsize=9)
         axes.set_xlabel("temperature (C)")
         axes.grid(True, alpha=0.3)
@@ -208,10 +209,7 @@ def temperature_plot(series, limits, label, title, path):
         figure_name = name.split(",")[0]
         colour = colours.setdefault(figure_name, f"C{len(colours) % 10}")
         axes.plot(temps, values, style, color=colour, label=name)
-    for level, text in limits:
-        axes.axhline(level, color="grey", linestyle=":", linewidth=1)
-        axes.text(0.01, level, text, transform=axes.get_yaxis_transform(), fontsize=7, color="dimgrey",
-                  va="bottom")
+    level_lines(axes, [(level, text, "bottom") for level, text in limits])
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel(label)
     axes.grid(True, alpha=0.3)
