@@ -28,6 +28,8 @@ The ring segment proves the cells together, as a chip team places them: a kit pa
    * - (right end)
      - ring_tap, mirrored
 
+While vdd is up and iovdd is not, every core pin is high whatever its pad (out_core datasheet, section 1).
+
 The generator places the schematic's instances in their order and mirrors an instance whose name ends in _m. It finds the lanes from the netlist's connections, in the order of the core pins, and refuses a mirrored pad, receiver or output stage. The kit's cells are instances of the cells of the kit's sg13g2_io GDS under their own names, and the library's cells are instances of their built GDS.
 
 2. Wiring and ports

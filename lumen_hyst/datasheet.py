@@ -54,7 +54,10 @@ DESCRIPTIONS = {
         "A thick-oxide inverter on iovdd drives two thick-oxide inverters on vdd and then a "
         "thin-oxide inverter, so the stage is non-inverting. "
         "It is drawn with six thick-oxide transistors, sg13_hv_nmos and sg13_hv_pmos, and two "
-        "thin-oxide ones, sg13_lv_nmos and sg13_lv_pmos."),
+        "thin-oxide ones, sg13_lv_nmos and sg13_lv_pmos. "
+        "Y is defined only while iovdd and vdd are both up. While vdd is up and iovdd is not, "
+        "the first inverter has no supply and Y is high whatever A, so a core that takes a "
+        "reset or strobe through out_core must ignore it until iovdd is up."),
 }
 
 RECEIVER_PORTS = [
