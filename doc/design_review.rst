@@ -252,10 +252,10 @@ A third review, of the ring segment's lanes, the locked segment corners, compare
      - The segment's schematic takes the pad from the kit's SPICE netlist, and the kit's KLayout LVS is not used for the segment, with the reason stated.
      - ``lumen-hyst netlist`` appends sg13g2_IOPadAnalog and every subcircuit below it from the kit's SPICE netlist to build/cdl/ring_segment.cdl (tests/test_kit_subckt.py), and signoff's lvs matched 248 devices and 10 ports, every device of the three pads included, at commit 8f44da1. ``benches/review/run_case12.sh`` at commit e457f85 runs the kit's KLayout LVS on the same layout and schematic. The netlists do not match, the extracted pad holds two rppd against the three of the schematic, and its pins read pad|padres. ``lumen-hyst build ring_segment`` therefore reports its LVS step as not run, with the reason.
    * - R31
-     - While vdd is up and iovdd is not, out_core's first inverter has no supply, so every core pin is high whatever its pad.
+     - With vdd up and iovdd not, out_core's first inverter is unsupplied, so every core pin is high whatever its pad.
      - medium
-     - The circuit stays. out_core's datasheet and doc/ring.rst state it.
-     - Not covered by a bench.
+     - Circuit unchanged; section 1 of the out_core datasheet and of lumen-hyst ring segment says so.
+     - No bench.
 
 6. Findings on the ring cells
 =============================
