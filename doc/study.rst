@@ -46,7 +46,7 @@ The deciding figures, each the worst over both CI corners and the three temperat
 
 st_conventional keeps the widest margin of the three with more than 0.5 V of hysteresis everywhere, in the smallest area, and it is the default for a slow input. st_alsarawi has the most hysteresis (0.70 to 0.85 V) and about a sixth of the crowbar current of the others, at 1.5 times the area, and it is the better choice where a slow input is noisy or its edges are long enough for the crowbar current to matter. Its falling threshold lies closest to 0.8 V, at 0.905 V at slow and -40 C and at 0.836 V at fs, 3.0 V and -40 C in the review run of section 2, so it should be chosen only once ``make corners`` has confirmed V_LH at fs, 3.0 V and -40 C. st_steyaert is the fastest receiver alone and has the best figure of merit, but it has the least hysteresis and the largest crowbar current, and the figure of merit weighs delay, which a slow input does not need.
 
-The figures of this document other than those of section 2 come from ``make compare`` on four cores, which ran ``lumen-hyst compare --corners typ,slow --temps -40,27,125 --runs 10 --jobs 4`` at commit c49db85 on the netlists of ``signoff extract`` at commit 6493706, whose layouts are the same. The table is build/compare/compare.csv of that run, and the receivers' datasheets in doc/datasheets/ are generated from it. out_core's datasheet comes from the same command at commit a3ca195, whose table held the same figures.
+The figures of this document other than those of section 2 come from ``make compare`` on four cores, which ran ``lumen-hyst compare --corners typ,slow --temps -40,27,125 --runs 10 --jobs 4`` at commit c49db85 on the netlists of ``signoff extract`` at commit 6493706, whose layouts are the same. The table is build/compare/compare.csv of that run, and the receivers' datasheets in doc/datasheets/ are generated from it. out_core's datasheet comes from the same command at commit a3ca195, whose run gave every figure of the four datasheets unchanged.
 
 2. Input levels over the process corners
 ========================================
